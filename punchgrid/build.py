@@ -1,0 +1,34 @@
+import argparse
+import pathlib
+
+from .cells import examples
+
+CELLS = {
+    "matched_pair_example": examples.matched_pair_example,
+    "guard_ring_example": examples.guard_ring_example,
+}
+
+
+def render(folder):
+    spice, tcl = pathlib.Path(folder, "spice"), pathlib.Path(folder, "tcl")
+    spice.mkdir(parents=True, exist_ok=True)
+    tcl.mkdir(parents=True, exist_ok=True)
+    for name, make in CELLS.items():
+        cell, netlist = make()
+        (spice / f"{name}.spice").write_text(netlist)
+        (tcl / f"{name}.tcl").write_text(cell.tcl())
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m punchgrid.build", description="render every netlist and Magic script")
+    parser.add_argument("--out", default="build", help="build folder (default build)")
+    parser.add_argument("--list", action="store_true", help="print the cell names and render nothing")
+    args = parser.parse_args()
+    if args.list:
+        print("\n".join(CELLS))
+        return
+    render(args.out)
+
+
+if __name__ == "__main__":
+    main()

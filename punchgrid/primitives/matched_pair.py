@@ -1,0 +1,223 @@
+import dataclasses
+import pathlib
+
+import jinja2
+
+from .. import devices
+from ..magic import Rect, Script
+
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(pathlib.Path(__file__).parent / "templates"),
+                               undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+PATTERNS = ("interdigitated", "common_centroid", "centre")
+
+# drawing rules in nm, beyond what the generator draws
+GATE_TO_CONTACT = 145
+STRIP_HALF_M1 = 115
+LI_HALF = 85
+PAD_HALF = 150
+PAD_GAP = 140
+LANDING_RISE = 420
+DRAIN_RISE = 435
+SOURCE_RISE = 440
+DRAIN_DROP = 440
+END = 2 * PAD_HALF + PAD_GAP + STRIP_HALF_M1
+
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    name: str
+    device: str
+    drain: str
+    gate: str
+    source: str
+    x: int
+    top: bool
+
+
+@dataclasses.dataclass
+class Primitive:
+    name: str
+    ports: list
+    spice: str
+    tcl: str
+    width_nm: int
+    height_nm: int
+    pins: dict
+    fingers: list = dataclasses.field(default_factory=list)
+    inner: tuple = None
+
+    @property
+    def size_um(self):
+        return (self.width_nm / 1000, self.height_nm / 1000)
+
+
+def microns(nm):
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def legs_of(pattern, fingers, centre_fingers):
+    if pattern == "interdigitated":
+        if fingers % 2:
+            raise devices.ParameterError(f"fingers: {fingers} is odd, and the interdigitated pattern ABBA needs an even count")
+        return list("ABBA" * (fingers // 2))
+    if pattern == "common_centroid":
+        if fingers % 2:
+            raise devices.ParameterError(f"fingers: {fingers} is odd, and the common-centroid pattern needs an even count")
+        return list("A" * (fingers // 2) + "B" * fingers + "A" * (fingers // 2))
+    if pattern == "centre":
+        return list("A" * fingers + "C" * centre_fingers + "B" * fingers)
+    raise devices.ParameterError(f"pattern: {pattern!r} is not one of {', '.join(PATTERNS)}")
+
+
+def boundaries(legs):
+    """Net of every strip between legs: a strip between two legs of different devices must be the common source."""
+    for first in ("S", "D"):
+        nets, state = [], first
+        for index in range(len(legs) + 1):
+            if state == "D":
+                sides = {legs[i] for i in (index - 1, index) if 0 <= i < len(legs)}
+                if len(sides) != 1:
+                    break
+                nets.append("D" + sides.pop())
+            else:
+                nets.append("S")
+            state = "S" if state == "D" else "D"
+        else:
+            return nets
+    raise devices.ParameterError(f"pattern: the legs {''.join(legs)} can't share one diffusion")
+
+
+def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="interdigitated", series=1,
+                 centre_fingers=None, kit=devices.KIT):
+    devices.kit(kit)
+    if not name or not str(name).isidentifier():
+        raise devices.ParameterError(f"name: {name!r} is not a cell name")
+    device = devices.kind(kind)
+    w_nm = devices.width(device, w)
+    l_nm = devices.length(device, l)
+    fingers = devices.count(fingers, "fingers")
+    series = devices.count(series, "series")
+    if pattern == "centre":
+        centre_fingers = devices.count(centre_fingers, "centre_fingers")
+    elif centre_fingers is not None:
+        raise devices.ParameterError(f"centre_fingers: only the centre pattern has a centre device (pattern is {pattern!r})")
+
+    legs = legs_of(pattern, fingers, centre_fingers)
+    nets = boundaries(legs)
+    names = sorted(set(legs))
+    top = {"A": True, "B": pattern == "centre", "C": False}
+    pitch = l_nm + 2 * GATE_TO_CONTACT
+
+    # fingers along x, dummies at both ends
+    chain = []
+    strip = 1
+    for index, letter in enumerate(legs):
+        nodes = [nets[index]] + [f"{letter}{index}_{step}" for step in range(1, series)] + [nets[index + 1]]
+        for step in range(series):
+            chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], "G" + letter, nodes[step + 1], strip, top[letter]))
+            strip += 1
+    left = Finger("DUMMY0", "dummy", nets[0], "G" + legs[0], nets[0], 0, top[legs[0]])
+    right = Finger("DUMMY1", "dummy", nets[-1], "G" + legs[-1], nets[-1], strip, top[legs[-1]])
+    chain = [left] + chain + [right]
+    strips = len(chain) + 1
+
+    # strips and nets
+    strip_x = [END + index * pitch for index in range(strips)]
+    strip_net = [nets[0]] + [finger.drain for finger in chain[1:-1]] + [nets[-1], nets[-1]]
+    terminal = [net if 0 < index < strips - 1 and net in ("S", "DA", "DB", "DC") else None
+                for index, net in enumerate(strip_net)]
+
+    # vertical stack, with the diffusion at 0 to w
+    gap = device.gate_to_polycont_nm
+    gate_top = w_nm + gap
+    landing = gate_top + LANDING_RISE
+    drain_top = landing + DRAIN_RISE
+    source_bar = drain_top + SOURCE_RISE
+    gate_bottom = -gap
+    drain_bottom = gate_bottom - DRAIN_DROP
+    floor = drain_bottom - PAD_HALF
+    ceiling = source_bar + PAD_HALF
+    width = strip_x[-1] + END
+    left_pad = (0, END - STRIP_HALF_M1 - PAD_GAP)
+    right_pad = (width - left_pad[1], width)
+
+    rects, pins = [], {}
+
+    def pin(net, rect):
+        pins.setdefault(net, []).append(rect.moved(0, -floor))
+
+    def end_pads(net, y, layer_bar, span):
+        x0, x1 = span
+        rects.append(Rect(layer_bar, x0, y - LI_HALF, x1, y + LI_HALF))
+        for pad_x0, pad_x1 in (left_pad, right_pad):
+            if pad_x0 >= x0 and pad_x1 <= x1:
+                centre = (pad_x0 + pad_x1) // 2
+                rects.append(Rect("mcon", centre - LI_HALF, y - LI_HALF, centre + LI_HALF, y + LI_HALF))
+                pad = Rect("m1", pad_x0, y - PAD_HALF, pad_x1, y + PAD_HALF)
+                rects.append(pad)
+                pin(net, pad)
+
+    def finger_x(index):
+        return strip_x[index] + GATE_TO_CONTACT
+
+    # gate bars
+    for letter in names:
+        members = [index for index, finger in enumerate(chain) if finger.gate == "G" + letter]
+        y = gate_top if top[letter] else gate_bottom
+        x0 = 0 if members[0] == 0 or pattern != "centre" else finger_x(members[0])
+        x1 = width if members[-1] == len(chain) - 1 or pattern != "centre" else finger_x(members[-1]) + l_nm
+        if not top[letter]:
+            x0, x1 = 0, width
+        end_pads("G" + letter, y, "li", (x0, x1))
+
+    # drain bars
+    for letter in names:
+        net = "D" + letter
+        members = [index for index, terminal_net in enumerate(terminal) if terminal_net == net]
+        if top[letter]:
+            y = drain_top
+            x0 = 0 if pattern != "centre" or letter == "A" else strip_x[members[0]] - PAD_HALF
+            x1 = width if pattern != "centre" or letter == "B" else strip_x[members[-1]] + PAD_HALF
+            for index in members:
+                rects.append(Rect("m1", strip_x[index] - STRIP_HALF_M1, w_nm, strip_x[index] + STRIP_HALF_M1, y + PAD_HALF))
+        else:
+            y = drain_bottom
+            x0, x1 = 0, width
+            for index in members:
+                rects.append(Rect("m1", strip_x[index] - STRIP_HALF_M1, y - PAD_HALF, strip_x[index] + STRIP_HALF_M1, 0))
+        bar = Rect("m1", x0, y - PAD_HALF, x1, y + PAD_HALF)
+        rects.append(bar)
+        pin(net, bar)
+
+    # common source, lifted to local interconnect above the drain bars
+    for index, net in enumerate(terminal):
+        if net == "S":
+            x = strip_x[index]
+            rects += [Rect("m1", x - STRIP_HALF_M1, w_nm, x + STRIP_HALF_M1, landing + 145),
+                      Rect("mcon", x - LI_HALF, landing - LI_HALF, x + LI_HALF, landing + LI_HALF),
+                      Rect("li", x - LI_HALF, landing - 165, x + LI_HALF, source_bar + LI_HALF)]
+    end_pads("S", source_bar, "li", (0, width))
+
+    # dummies shorted to their inner strip
+    for index in (0, strips - 2):
+        x0, x1 = strip_x[index] - STRIP_HALF_M1, strip_x[index + 1] + STRIP_HALF_M1
+        middle = w_nm // 2 // 5 * 5
+        rects.append(Rect("m1", x0, middle - STRIP_HALF_M1, x1, middle + STRIP_HALF_M1))
+
+    # magic script
+    script = Script()
+    script.start(name)
+    for index, finger in enumerate(chain):
+        params = {"w": microns(w_nm), "l": microns(l_nm), "nf": 1, "guard": 0, "topc": int(finger.top),
+                  "botc": int(not finger.top), "viagate": 0, "viasrc": 100, "viadrn": 100}
+        script.finger(device.name, params, device.gate_layer, finger_x(index), -floor)
+    script.gather()
+    script.rects([rect.moved(0, -floor) for rect in rects])
+    script.add(f"save {name}")
+
+    # schematic
+    ports = ["DA", "DB"] + (["DC"] if "C" in names else []) + ["GA", "GB"] + (["GC"] if "C" in names else []) + ["S", "B"]
+    spice = TEMPLATES.get_template("matched_pair.spice.j2").render(
+        name=name, ports=ports, fingers=chain, model=device.model, w=microns(w_nm), l=microns(l_nm))
+    return Primitive(name, ports, spice, script.text(), width, ceiling - floor, pins, chain)
