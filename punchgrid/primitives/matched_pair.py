@@ -22,6 +22,7 @@ DRAIN_RISE = 435
 SOURCE_RISE = 440
 DRAIN_DROP = 440
 END = 2 * PAD_HALF + PAD_GAP + STRIP_HALF_M1
+SINGLE_PAD = 320
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,8 +59,10 @@ def microns(nm):
 
 def legs_of(pattern, fingers, centre_fingers):
     if pattern == "interdigitated":
+        if fingers == 1:
+            return ["A", "B"]
         if fingers % 2:
-            raise devices.ParameterError(f"fingers: {fingers} is odd, and the interdigitated pattern ABBA needs an even count")
+            raise devices.ParameterError(f"fingers: {fingers} is odd, and the interdigitated pattern ABBA needs an even count (or 1 for AB)")
         return list("ABBA" * (fingers // 2))
     if pattern == "common_centroid":
         if fingers % 2:
@@ -129,6 +132,11 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
                 for index, net in enumerate(strip_net)]
 
     # vertical stack, with the diffusion at 0 to w
+    strips_of = {net: [index for index, other in enumerate(terminal) if other == net] for net in ("S", "DA", "DB", "DC")}
+    up = ["S"] + ["D" + letter for letter in names if top[letter]]
+    down = ["D" + letter for letter in names if not top[letter]]
+    stacked_up = any(len(strips_of[net]) > 1 for net in up)
+    stacked_down = any(len(strips_of[net]) > 1 for net in down)
     gap = device.gate_to_polycont_nm
     gate_top = w_nm + gap
     landing = gate_top + LANDING_RISE
@@ -136,8 +144,8 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     source_bar = drain_top + SOURCE_RISE
     gate_bottom = -gap
     drain_bottom = gate_bottom - DRAIN_DROP
-    floor = drain_bottom - PAD_HALF
-    ceiling = source_bar + PAD_HALF
+    floor = drain_bottom - PAD_HALF if stacked_down else min(gate_bottom - PAD_HALF, -SINGLE_PAD)
+    ceiling = source_bar + PAD_HALF if stacked_up else max(gate_top + PAD_HALF, w_nm + SINGLE_PAD)
     width = strip_x[-1] + END
     left_pad = (0, END - STRIP_HALF_M1 - PAD_GAP)
     right_pad = (width - left_pad[1], width)
@@ -158,6 +166,12 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
                 rects.append(pad)
                 pin(net, pad)
 
+    def single_pad(net, index, upward):
+        x = strip_x[index]
+        pad = Rect("m1", x - SINGLE_PAD // 2, w_nm if upward else -SINGLE_PAD, x + SINGLE_PAD // 2, w_nm + SINGLE_PAD if upward else 0)
+        rects.append(pad)
+        pin(net, pad)
+
     def finger_x(index):
         return strip_x[index] + GATE_TO_CONTACT
 
@@ -171,10 +185,13 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
             x0, x1 = 0, width
         end_pads("G" + letter, y, "li", (x0, x1))
 
-    # drain bars
+    # drains, as bars where a net has several strips
     for letter in names:
         net = "D" + letter
-        members = [index for index, terminal_net in enumerate(terminal) if terminal_net == net]
+        members = strips_of[net]
+        if not (stacked_up if top[letter] else stacked_down):
+            single_pad(net, members[0], top[letter])
+            continue
         if top[letter]:
             y = drain_top
             x0 = 0 if pattern != "centre" or letter == "A" else strip_x[members[0]] - PAD_HALF
@@ -191,19 +208,20 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
         pin(net, bar)
 
     # common source, lifted to local interconnect above the drain bars
-    for index, net in enumerate(terminal):
-        if net == "S":
+    if stacked_up:
+        for index in strips_of["S"]:
             x = strip_x[index]
             rects += [Rect("m1", x - STRIP_HALF_M1, w_nm, x + STRIP_HALF_M1, landing + 145),
                       Rect("mcon", x - LI_HALF, landing - LI_HALF, x + LI_HALF, landing + LI_HALF),
                       Rect("li", x - LI_HALF, landing - 165, x + LI_HALF, source_bar + LI_HALF)]
-    end_pads("S", source_bar, "li", (0, width))
+        end_pads("S", source_bar, "li", (0, width))
+    else:
+        single_pad("S", strips_of["S"][0], True)
 
-    # dummies shorted to their inner strip
+    # dummies shorted to their inner strip, low in the diffusion to keep clear of the pads
     for index in (0, strips - 2):
         x0, x1 = strip_x[index] - STRIP_HALF_M1, strip_x[index + 1] + STRIP_HALF_M1
-        middle = w_nm // 2 // 5 * 5
-        rects.append(Rect("m1", x0, middle - STRIP_HALF_M1, x1, middle + STRIP_HALF_M1))
+        rects.append(Rect("m1", x0, 0, x1, min(2 * STRIP_HALF_M1, w_nm)))
 
     # magic script
     script = Script()
