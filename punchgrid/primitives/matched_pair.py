@@ -69,6 +69,8 @@ def legs_of(pattern, fingers, centre_fingers):
             raise devices.ParameterError(f"fingers: {fingers} is odd, and the common-centroid pattern needs an even count")
         return list("A" * (fingers // 2) + "B" * fingers + "A" * (fingers // 2))
     if pattern == "centre":
+        if centre_fingers % 2:
+            raise devices.ParameterError(f"centre_fingers: {centre_fingers} is odd, and the centre device sits between two common-source strips")
         return list("A" * fingers + "C" * centre_fingers + "B" * fingers)
     raise devices.ParameterError(f"pattern: {pattern!r} is not one of {', '.join(PATTERNS)}")
 

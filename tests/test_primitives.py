@@ -1,0 +1,262 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from punchgrid import devices
+from punchgrid.devices import ParameterError
+from punchgrid.layout import Cell
+from punchgrid.magic import Rect
+from punchgrid.primitives.guard_ring import guard_ring
+from punchgrid.primitives.matched_pair import matched_pair
+
+ROOT = Path(__file__).parent.parent
+
+ROWS = [dict(pattern="interdigitated"), dict(pattern="common_centroid"), dict(pattern="centre", centre_fingers=2),
+        dict(pattern="interdigitated", series=3), dict(pattern="centre", fingers=3, centre_fingers=4, series=2),
+        dict(pattern="common_centroid", kind="pfet_01v8_lvt", w=0.42, l=1, fingers=2)]
+
+
+def pair(**options):
+    arguments = dict(name="pair", kind="nfet_03v3_nvt", w=2, l=0.9, fingers=4)
+    arguments.update(options)
+    return matched_pair(**arguments)
+
+
+def centroid(primitive, letter):
+    positions = [finger.x for finger in primitive.fingers if finger.device == letter]
+    return sum(positions) / len(positions)
+
+
+def rects_of(tcl, layers):
+    return [Rect(name, *(5 * int(value) for value in values)) for name, *values
+            in re.findall(r"^pg_rect (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", tcl, re.M) if re.fullmatch(layers, name)]
+
+
+def overlaps(rect, box):
+    return rect.x0 < box[2] and box[0] < rect.x1 and rect.y0 < box[3] and box[1] < rect.y1
+
+
+# matched pair structure
+
+@pytest.mark.parametrize("options", ROWS)
+def test_dummies_at_both_ends(options):
+    fingers = pair(**options).fingers
+    assert [finger.device == "dummy" for finger in fingers] == [True] + [False] * (len(fingers) - 2) + [True]
+    for dummy, neighbour in ((fingers[0], fingers[1]), (fingers[-1], fingers[-2])):
+        assert dummy.drain == dummy.source
+        assert dummy.gate == neighbour.gate
+
+
+@pytest.mark.parametrize("options, legs", [(dict(pattern="interdigitated"), "ABBAABBA"),
+                                           (dict(pattern="common_centroid"), "AABBBBAA"),
+                                           (dict(pattern="centre", centre_fingers=2), "AAAACCBBBB")])
+def test_leg_pattern(options, legs):
+    assert "".join(finger.device for finger in pair(**options).fingers[1:-1]) == legs
+
+
+@pytest.mark.parametrize("pattern", ["interdigitated", "common_centroid"])
+@pytest.mark.parametrize("fingers, series", [(2, 1), (4, 1), (6, 3)])
+def test_centroids_coincide(pattern, fingers, series):
+    primitive = pair(pattern=pattern, fingers=fingers, series=series)
+    assert centroid(primitive, "A") == centroid(primitive, "B")
+
+
+@pytest.mark.parametrize("fingers, centre_fingers, series", [(4, 2, 1), (3, 4, 2)])
+def test_centre_device_in_the_middle(fingers, centre_fingers, series):
+    primitive = pair(pattern="centre", fingers=fingers, centre_fingers=centre_fingers, series=series)
+    last = primitive.fingers[-1].x
+    assert centroid(primitive, "C") == last / 2
+    mirrored = sorted(last - finger.x for finger in primitive.fingers if finger.device == "B")
+    assert mirrored == [finger.x for finger in primitive.fingers if finger.device == "A"]
+
+
+def test_series_fingers_form_chains():
+    primitive = pair(fingers=2, series=3)
+    legs = {}
+    for finger in primitive.fingers[1:-1]:
+        legs.setdefault(finger.name.split("_")[0], []).append(finger)
+    assert len(legs) == 4 and all(len(chain) == 3 for chain in legs.values())
+    for chain in legs.values():
+        assert len({finger.gate for finger in chain}) == 1
+        internal = [finger.source for finger in chain[:-1]]
+        assert internal == [finger.drain for finger in chain[1:]]
+        others = [net for finger in primitive.fingers if finger not in chain for net in (finger.drain, finger.source)]
+        assert not set(internal) & (set(others) | set(primitive.ports))
+
+
+@pytest.mark.parametrize("options", ROWS)
+def test_neighbours_share_a_strip(options):
+    fingers = pair(**options).fingers
+    for left, right in zip(fingers, fingers[1:]):
+        assert left.source == right.drain
+        assert left.source == "S" or left.device == right.device or "dummy" in (left.device, right.device)
+
+
+@pytest.mark.parametrize("options", ROWS)
+def test_pins_on_grid_inside_cell(options):
+    primitive = pair(**options)
+    assert set(primitive.pins) == set(primitive.ports) - {"B"}
+    assert all(primitive.pins.values())
+    for rect in [rect for rects in primitive.pins.values() for rect in rects]:
+        assert all(value % devices.GRID_NM == 0 for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+        assert 0 <= rect.x0 < rect.x1 <= primitive.width_nm and 0 <= rect.y0 < rect.y1 <= primitive.height_nm
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet_03v3_nvt", 2, 0.9), ("pfet_01v8_lvt", 0.42, 1), ("nfet_01v8_lvt", 1.5, 0.15)])
+def test_spice_has_one_line_per_finger(kind, w, l):
+    primitive = pair(kind=kind, w=w, l=l, series=2)
+    lines = primitive.spice.splitlines()
+    assert lines[0].split() == [".subckt", "pair"] + primitive.ports and lines[-1] == ".ends pair"
+    devices_lines = [line.split() for line in lines if line.startswith("X")]
+    assert [words[0] for words in devices_lines] == ["X" + finger.name for finger in primitive.fingers]
+    for words in devices_lines:
+        assert words[4:6] == ["B", f"sky130_fd_pr__{kind}"]
+        assert float(words[6].removeprefix("w=")) == w and float(words[7].removeprefix("l=")) == l
+    assert not re.search(r"\b(m|nf)\s*=", primitive.spice)
+
+
+# parameter errors
+
+@pytest.mark.parametrize("options, message", [
+    (dict(l=0.45), "l: .*bins"), (dict(l=0.95), "l: .*bins"), (dict(kind="pfet_01v8_lvt", l=0.3), "l: .*bins"),
+    (dict(kind="nfet_01v8_lvt", l=20.205), "l: .*bins"), (dict(kind="pfet_01v8_lvt", l=20.205), "l: .*bins"),
+    (dict(w=0.415), "w: .*bins"), (dict(w=101.005), "w: .*bins"),
+    (dict(kind="nfet_01v8"), "kind: "), (dict(kind="sky130_fd_pr__pfet_g5v0d10v5"), "kind: "), (dict(kit="nokit"), "kit: "),
+    (dict(kind=None), "kind: missing"), (dict(w=None), "w: missing"), (dict(l=None), "l: missing"),
+    (dict(fingers=None), "fingers: missing"), (dict(name=None), "name: "), (dict(name="1pair"), "name: "),
+    (dict(w="abc"), "w: .*not a number"), (dict(l="1.2.3"), "l: .*not a number"),
+    (dict(w=float("nan")), "w: .*finite"), (dict(fingers=True), "fingers: .*not a number"),
+    (dict(kind="nfet_01v8_lvt", l=0.9012), "l: .*grid"), (dict(w=2.0001), "w: .*grid"),
+    (dict(fingers=3), "fingers: .*odd"), (dict(pattern="common_centroid", fingers=3), "fingers: .*odd"),
+    (dict(fingers=0), "fingers: "), (dict(pattern="zigzag"), "pattern: "),
+    (dict(pattern="centre"), "centre_fingers: missing"), (dict(centre_fingers=2), "centre_fingers: "),
+    (dict(pattern="common_centroid", centre_fingers=2), "centre_fingers: "),
+    (dict(series=0), "series: "), (dict(series=1.5), "series: "),
+])
+def test_matched_pair_rejects(options, message):
+    with pytest.raises(ParameterError, match="^" + message):
+        pair(**options)
+
+
+def test_odd_centre_fingers_named():
+    with pytest.raises(ParameterError, match="^centre_fingers: "):
+        pair(pattern="centre", centre_fingers=1)
+
+
+@pytest.mark.parametrize("options", [dict(l=0.5), dict(l=0.9), dict(w=0.42), dict(w=101),
+                                     dict(kind="pfet_01v8_lvt", l=0.35), dict(kind="nfet_01v8_lvt", l=20.2)])
+def test_limits_accepted(options):
+    assert pair(**options).fingers
+
+
+def ring(**options):
+    arguments = dict(name="ring", kind="substrate", width=3, height=2.2)
+    arguments.update(options)
+    return guard_ring(**arguments)
+
+
+@pytest.mark.parametrize("options, message", [
+    (dict(kind="ptap"), "kind: "), (dict(kind=None), "kind: "), (dict(kind="well", oxide="thick"), "oxide: "),
+    (dict(oxide="medium"), "oxide: "), (dict(width=0), "width: "), (dict(width=-1), "width: "),
+    (dict(height="abc"), "height: "), (dict(width=None), "width: missing"), (dict(height=2.2001), "height: .*grid"),
+    (dict(clearance=0.295), "clearance: "), (dict(oxide="thick", clearance=0.395), "clearance: "),
+    (dict(kit="nokit"), "kit: "), (dict(name=None), "name: "),
+])
+def test_guard_ring_rejects(options, message):
+    with pytest.raises(ParameterError, match="^" + message):
+        ring(**options)
+
+
+# guard ring geometry
+
+RINGS = [dict(), dict(oxide="thick"), dict(kind="well"), dict(clearance=0.5), dict(kind="well", width=12, height=0.5)]
+
+
+@pytest.mark.parametrize("options", RINGS)
+def test_guard_ring_keeps_inner_box_clear(options):
+    primitive = ring(**options)
+    x0, y0, x1, y1 = primitive.inner
+    assert (x1 - x0, y1 - y0) == (round(options.get("width", 3) * 1000), round(options.get("height", 2.2) * 1000))
+    assert not [rect for rect in rects_of(primitive.tcl, "(?!nwell).*") if overlaps(rect, primitive.inner)]
+    clearance = round(options.get("clearance", 0.4 if options.get("oxide") == "thick" else 0.3) * 1000)
+    grown = (x0 - clearance, y0 - clearance, x1 + clearance, y1 + clearance)
+    assert not [rect for rect in rects_of(primitive.tcl, ".*sd") if overlaps(rect, grown)]
+
+
+@pytest.mark.parametrize("options", RINGS)
+def test_guard_ring_is_closed(options):
+    primitive = ring(**options)
+    taps = rects_of(primitive.tcl, ".*sd")
+    assert len(taps) == 4
+    bottom, top = sorted((rect for rect in taps if rect.x1 - rect.x0 > rect.y1 - rect.y0), key=lambda rect: rect.y0)
+    left, right = sorted((rect for rect in taps if rect.x1 - rect.x0 <= rect.y1 - rect.y0), key=lambda rect: rect.x0)
+    x0, y0, x1, y1 = primitive.inner
+    assert left.x1 <= x0 and right.x0 >= x1 and bottom.y1 <= y0 and top.y0 >= y1
+    for side in (bottom, top):
+        assert side.x0 <= left.x0 and side.x1 >= right.x1
+    for side in (left, right):
+        assert side.y0 <= bottom.y0 and side.y1 >= top.y1
+
+
+def test_well_ring_covers_cell_with_nwell():
+    primitive = ring(kind="well")
+    assert rects_of(primitive.tcl, "nwell") == [Rect("nwell", 0, 0, primitive.width_nm, primitive.height_nm)]
+    assert not rects_of(ring().tcl, "nwell")
+
+
+# kit model bins
+
+def test_model_bins_agree_with_kit():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    text = Path(root, "sky130A/libs.tech/combined/continuous/models_fet.spice").read_text()
+    for kind in devices.KINDS.values():
+        model = re.search(rf"^M{kind.model}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", text, re.M).group(1)
+        bins = [dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*(\S+)", body)) for body in
+                re.findall(rf"^\.model\s+{model}\.\d+\s+[np]mos\s*\n((?:\+.*\n)+)", text, re.M | re.I)]
+        assert bins, f"no bins of {model} in the kit"
+        spans = [(round(float(b["lmin"]) * 1e9), round(float(b["lmax"]) * 1e9)) for b in bins]
+        for low, high in kind.l_bins_um:
+            for nm in range(round(low * 1000), round(high * 1000) + 1, devices.GRID_NM):
+                assert any(start <= nm <= end for start, end in spans), f"{kind.name}: l of {nm} nm is in no kit bin"
+        assert min(round(float(b["wmin"]) * 1e9) for b in bins) == round(kind.w_min_um * 1000), kind.name
+        assert max(round(float(b["wmax"]) * 1e9) for b in bins) == round(kind.w_max_um * 1000), kind.name
+
+
+# geometry primitives
+
+@pytest.mark.parametrize("corners, message", [((0, 0, 3, 10), "grid"), ((0, 0, 0, 10), "empty"), ((0, 10, 10, 5), "empty")])
+def test_rect_rejects_off_grid_and_empty(corners, message):
+    with pytest.raises(ValueError, match=message):
+        Rect("m1", *corners)
+
+
+@pytest.mark.parametrize("x, y", [(7, 0), (0, 7)])
+def test_place_rejects_off_grid(x, y):
+    with pytest.raises(ValueError, match="off the grid"):
+        Cell("top").place(ring(), "ring", x, y)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bounding_box_takes_extremes(order):
+    cell = Cell("top")
+    cell.add(*[Rect("m1", -100, 0, 50, 400), Rect("m1", 0, -200, 300, 100)][::order])
+    assert cell.bounding_box() == (-100, -200, 300, 400)
+
+
+# build
+
+def test_build_renders_every_cell(tmp_path):
+    command = [sys.executable, "-m", "punchgrid.build"]
+    names = subprocess.run(command + ["--list"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert names
+    subprocess.run(command + ["--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, check=True)
+    for name in names:
+        assert f".subckt {name} " in (tmp_path / "spice" / f"{name}.spice").read_text()
+        tcl = (tmp_path / "tcl" / f"{name}.tcl").read_text()
+        assert "if {[catch {" in tcl
+        assert re.search(r"\} message\]\} \{\n\s*puts stderr [^\n]*\n\s*exit 1\n\}\nquit -noprompt\n$", tcl)
