@@ -1,0 +1,108 @@
+Design review
+=============
+
+The first release of rnet16 contains the follower rnet16_follower and two layout primitives, matched_pair and guard_ring, with their example cells matched_pair_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and its cascode bias is generated inside the cell. Sign-off runs two benches of the follower. The headroom bench headroom_follower sweeps the follower input N from 0.20 to 0.40 V at the five corners and reports the worst abs(OUT - N) and the smallest VDS margin of every pair, source, cascode and mirror device. Its figures are judged by the rows follower_tracking and follower_margin of signoff/rnet16.toml. The mismatch bench offset_follower takes OUT - N at 0.30 V over 30 samples at tt, for the stretch row follower_offset.
+
+The input stage, the resistor half with its bias circuit, the bias mirrors, the ROM, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
+
+Findings
+--------
+
+The table below takes every finding of the *Design review of the rnet16 plan*, with its failing case, the fix that the plan carries and the test or run that covers the fix. The figures of the failing cases come from the short schematic-level ngspice runs of that review. No figure is quoted here from a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Native input device diode-connected
+     - In a five-transistor OTA in unity-gain connection the inverting input device has its drain on its gate. A native device in weak inversion has a negative VGS (about -0.14 V at tt and -0.26 V at ff_hot), so that device sits in triode. The follower then showed OUT - S of +92 mV at tt and +193 mV at ff_hot with a gain of 0.83.
+     - Serious
+     - The input stage and the follower are folded-cascode amplifiers, so no input device has its drain on the output. The resistor bias amplifier may be a symmetric OTA.
+     - For the follower, bench headroom_follower with the rows follower_tracking and follower_margin. The input stage and the resistor bias amplifier are not built yet. The same bench is to be extended to each of them when it is built, at both ends of the code range.
+   * - 2
+     - Headroom window closed at the cold corners
+     - A pair drain under a PMOS diode sits at VDD - VSG, and VSG reached 0.77 to 0.88 V at ss_cold and sf_cold. With its input at 0.50 V the follower output stayed near 0.3 to 0.4 V. The narrowest corner is sf_cold.
+     - Serious
+     - Common mode 0.30 V with inputs from 0.20 to 0.40 V. The four headroom stacks must hold at every corner, and loads and sources run at a VSG that leaves the pair 4 U_T.
+     - For the follower, bench headroom_follower at all five corners, sf_cold among them, with the rows follower_tracking and follower_margin. The run of the crossings outside CI has not been made. The input stage and the resistor bias amplifier are not built yet, and the same bench is to be extended to them.
+   * - 3
+     - Fixed loads against a 25:1 code range
+     - A PMOS load wide enough for the largest code leaked 5.9 nA at VSG = 0 at fs_hot, which is more than the 1 nA of one branch at the smallest code. A follower on a 2 nA tail stayed at 1.12 V for every input.
+     - Serious
+     - The current sources and loads of the input stage switch with the same code bits as its tail.
+     - Not built yet. The input stage and its bias mirrors will be covered by the headroom bench of the input stage at fs_hot at the smallest code and by the range bench (row averaging_range). The follower runs on a fixed bias and has no code.
+   * - 4
+     - Resistor linearity only with an ideal bias
+     - With an ideal 50 nA in Td the two-half resistor deviated by 4.1 % at tt, 5.8 % at ss_cold and 6.5 % at sf_cold. With the five-transistor native bias amplifier the deviation rose to 11.2 % at ss_cold and 23.2 % at sf_cold, and R0 spread from 0.65 to 838 MΩ over the corners.
+     - Serious
+     - The bias amplifier keeps its input devices saturated, as a symmetric OTA with Td between its PMOS and NMOS mirror outputs. The hres bench contains the real bias circuits, and its sf_cold figure is the quoted margin.
+     - Not built yet. The resistor half and its bias circuit will be covered by the hres bench at every corner, with the row hres_linearity and the stretch row hres_linearity_incremental.
+   * - 5
+     - Calibration overdrives the input stage
+     - With node n held at V_hi and node n+1 at V_lo, the input of node n must be driven about 50 mV·L² past its target. At I_G = 30 nA this drive reached 51 mV and the recovered R·G came out 16 % low. Below about 21 nA the bisection found no solution.
+     - Serious
+     - The calibration runs at a bias where the resistor current at 50 mV is at most 0.4 of the smallest I_G, with IREFR lowered and IREFG raised. T is taken at the same bias, and a search that ends at its bracket fails the run.
+     - Not built yet. The calibration method will be covered by a unit test at the longest code and by the calibration report.
+   * - 6
+     - Calibration time
+     - Starting batch ngspice with the kit took 7 to 10 s and one operating point of a schematic-level network 0.68 s. A thirty-step alternating bisection needs about 9,000 points, which is 52 minutes on two cores in one session and hours as separate runs.
+     - Serious
+     - One ngspice session per worker, brackets taken from T, bisection along the directions that T⁻¹ decouples, and a stop at 10 µV or after 40 steps. This needs about 1,200 points, to be timed on the extracted netlist.
+     - Not built yet. The calibration run time will be recorded with the calibration method, and .ci/run prints the minutes of every CI step.
+   * - 7
+     - ROM leakage at the hot corners
+     - An off pfet_01v8_lvt of 0.42/0.35 µm leaked 258 nA at ff_hot and 440 nA at fs_hot. Four ROM bits then drew 1.5 µA at ff_hot and 2.6 µA at fs_hot per node after the read.
+     - Serious
+     - Every PMOS that can sit off with the full supply across it has L of at least 1 µm, which gives 34 nA for four bits at fs_hot. The supply bench measures after the read cycle.
+     - Not built yet. The ROM will be covered by the supply bench at every corner, row node_current.
+   * - 8
+     - Codes fixed in contacts
+     - A build of rnet16 holds one code per node, but the range, offset and supply rows need every node at the largest or at the smallest G.
+     - Moderate
+     - The builds rnet16_short and rnet16_long have uniform codes and share rnet16_node, whose code contacts are drawn in the network cell. Each build passes DRC, LVS and extraction.
+     - Not built yet. The node, the network and its builds will be covered by the range, offset, offset_long and supply benches and by DRC, LVS and extraction of every build in sign-off.
+   * - 9
+     - Follower offsets from the mean
+     - On the finite line the end nodes settle away from the mean of the inputs by 0.1 to 0.6 of the input-stage sigma, depending on L. Offsets taken against the mean carry that error into R_0 and G_0.
+     - Moderate
+     - T is taken first. The input-stage offsets then follow from (I - T)·v_in = a - b, with a measured under HOFF and b at the calibration bias, and the residual of that solve is reported.
+     - Not built yet. The calibration method will be covered by a unit test against a linear ladder with known offsets.
+   * - 10
+     - Area of the resistor half and the rings
+     - Drawn minimum footprints give 122 µm² for a native pair with dummies and 39 µm² for the Td row. The resistor half and its bias then need at least 161 µm² before the loads, and the rings take about 150 µm². The 900 µm² row leaves under 5 % for wiring, and the 500 µm² stretch row is out of reach for this device plan.
+     - Moderate
+     - The area is budgeted from drawn footprints, the natives of a node share one thick-oxide island and one ring, and the first node layout settles the budget.
+     - Not built yet. The node cell rnet16_node will be covered by the row node_area and the stretch row node_area_stretch.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan, and nothing was simulated for them. Each concerns a part that is not built yet, so each row gives the rule that the part will follow. Every case is an open item in signoff/pending under the keys given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 40 27
+
+   * - No.
+     - Case
+     - Rule
+     - Pending keys
+   * - 1
+     - No row or bench looks at what the 14 intermediate codes do to G. A mix-up of bit order or leg weights between the bias mirror and codes/rnet16.csv passes every bench that uses only the smallest and the largest code. It also passes LVS, because both views come from one generator, and the calibration, because its reference comes from the same network.
+     - The datasheet states the bit order and the leg weights. One option is bit 0 as the least significant bit and binary weights of 1, 2, 4 and 8 units on top of the unit leg, and the choice will be fixed with the bias mirrors. A bench measures G at all 16 codes at every corner, with a binding row against the stated weights.
+     - punchgrid:bench:code_sweep
+   * - 2
+     - Calibration by repeated operating points can lose the codes held in the ROM latches. Each op is solved afresh, and with READ low a latch has two stable states and a metastable one, so a solve can settle a latch in another state.
+     - After the read cycle every op gets a nodeset on both nodes of every latch, taken from its read result. The run fails when any latch differs from codes/rnet16.csv after a solve.
+     - punchgrid:study:calibration
+   * - 3
+     - The ROM rows can pass a latch that can be written in one direction only, because every latch starts from the state that the simulator picks, and that state can already be the expected bit.
+     - Both ROM benches start every latch at the complement of its expected bit by initial conditions, confirm that state before the read cycle, and then read.
+     - rnet16:spec:rom_read, rnet16:spec:rom_pattern, punchgrid:cell:rnet16_rom_checker
