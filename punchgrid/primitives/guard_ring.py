@@ -15,7 +15,8 @@ CLEARANCE_UM = {"thin": 0.3, "thick": 0.4}
 WELL_SURROUND = 180
 
 
-def guard_ring(name=None, kind=None, width=None, height=None, oxide="thin", clearance=None, kit=devices.KIT):
+def guard_ring(name=None, kind=None, width=None, height=None, oxide="thin", clearance=None, pads=None, kit=devices.KIT):
+    """pads: (side, position in um from the ring's lower left corner) for each metal-1 pad; the middle of every side if None."""
     devices.kit(kit)
     if not name or not str(name).isidentifier():
         raise devices.ParameterError(f"name: {name!r} is not a cell name")
@@ -57,11 +58,19 @@ def guard_ring(name=None, kind=None, width=None, height=None, oxide="thin", clea
                                (x0 - LI_HALF, y0 - LI_HALF, x0 + LI_HALF, y1 + LI_HALF), (x1 - LI_HALF, y0 - LI_HALF, x1 + LI_HALF, y1 + LI_HALF)):
         rects.append(Rect("li", rx0, ry0, rx1, ry1))
 
-    # pads on the middle of each side
+    # pads on the ring
     pins = []
-    middle_x = (x0 + x1) // 2 // 5 * 5
-    middle_y = (y0 + y1) // 2 // 5 * 5
-    for cx, cy in ((middle_x, y0), (middle_x, y1), (x0, middle_y), (x1, middle_y)):
+    if pads is None:
+        across, up = outer[2] // 10 * 5 / 1000, outer[3] // 10 * 5 / 1000
+        pads = [("bottom", across), ("top", across), ("left", up), ("right", up)]
+    centres = []
+    for side, position in pads:
+        at = devices.on_grid(devices.number(position, "pads"), "pads")
+        low, high = (x0, x1) if side in ("bottom", "top") else (y0, y1)
+        if side not in ("bottom", "top", "left", "right") or not low + PAD_HALF <= at <= high - PAD_HALF:
+            raise devices.ParameterError(f"pads: {side} {position} is not on a side of the ring")
+        centres.append({"bottom": (at, y0), "top": (at, y1), "left": (x0, at), "right": (x1, at)}[side])
+    for cx, cy in centres:
         rects.append(Rect("mcon", cx - LI_HALF, cy - LI_HALF, cx + LI_HALF, cy + LI_HALF))
         pad = Rect("m1", cx - PAD_HALF, cy - PAD_HALF, cx + PAD_HALF, cy + PAD_HALF)
         rects.append(pad)

@@ -15,12 +15,12 @@ PATTERNS = ("interdigitated", "common_centroid", "centre")
 GATE_TO_CONTACT = 145
 STRIP_HALF_M1 = 115
 LI_HALF = 85
-PAD_HALF = 150
+PAD_HALF = 160
 PAD_GAP = 140
 LANDING_RISE = 420
-DRAIN_RISE = 435
-SOURCE_RISE = 440
-DRAIN_DROP = 440
+DRAIN_RISE = 445
+SOURCE_RISE = 460
+DRAIN_DROP = 460
 END = 2 * PAD_HALF + PAD_GAP + STRIP_HALF_M1
 SINGLE_PAD = 320
 
@@ -96,11 +96,7 @@ def boundaries(legs):
 def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="interdigitated", series=1,
                  centre_fingers=None, kit=devices.KIT):
     devices.kit(kit)
-    if not name or not str(name).isidentifier():
-        raise devices.ParameterError(f"name: {name!r} is not a cell name")
-    device = devices.kind(kind)
-    w_nm = devices.width(device, w)
-    l_nm = devices.length(device, l)
+    device, w_nm, l_nm = sizes(name, kind, w, l)
     fingers = devices.count(fingers, "fingers")
     series = devices.count(series, "series")
     if pattern == "centre":
@@ -109,9 +105,23 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
         raise devices.ParameterError(f"centre_fingers: only the centre pattern has a centre device (pattern is {pattern!r})")
 
     legs = legs_of(pattern, fingers, centre_fingers)
-    nets = boundaries(legs)
-    names = sorted(set(legs))
+    letters = sorted(set(legs))
     top = {"A": True, "B": pattern == "centre", "C": False}
+    ports = ["D" + letter for letter in letters] + ["G" + letter for letter in letters] + ["S", "B"]
+    return row(name, device, w_nm, l_nm, legs, series, top, {letter: "G" + letter for letter in letters}, ports)
+
+
+def sizes(name, kind, w, l):
+    if not name or not str(name).isidentifier():
+        raise devices.ParameterError(f"name: {name!r} is not a cell name")
+    device = devices.kind(kind)
+    return device, devices.width(device, w), devices.length(device, l)
+
+
+def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), template="matched_pair.spice.j2"):
+    """One diffusion of fingers along x, with a dummy at each end and the nets brought out on bars."""
+    nets = boundaries(legs)
+    letters = sorted(set(legs))
     pitch = l_nm + 2 * GATE_TO_CONTACT
 
     # fingers along x, dummies at both ends
@@ -120,23 +130,23 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     for index, letter in enumerate(legs):
         nodes = [nets[index]] + [f"{letter}{index}_{step}" for step in range(1, series)] + [nets[index + 1]]
         for step in range(series):
-            chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], "G" + letter, nodes[step + 1], strip, top[letter]))
+            chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], gates[letter], nodes[step + 1], strip, top[letter]))
             strip += 1
-    left = Finger("DUMMY0", "dummy", nets[0], "G" + legs[0], nets[0], 0, top[legs[0]])
-    right = Finger("DUMMY1", "dummy", nets[-1], "G" + legs[-1], nets[-1], strip, top[legs[-1]])
+    left = Finger("DUMMY0", "dummy", nets[0], gates[legs[0]], nets[0], 0, top[legs[0]])
+    right = Finger("DUMMY1", "dummy", nets[-1], gates[legs[-1]], nets[-1], strip, top[legs[-1]])
     chain = [left] + chain + [right]
     strips = len(chain) + 1
 
     # strips and nets
     strip_x = [END + index * pitch for index in range(strips)]
     strip_net = [nets[0]] + [finger.drain for finger in chain[1:-1]] + [nets[-1], nets[-1]]
-    terminal = [net if 0 < index < strips - 1 and net in ("S", "DA", "DB", "DC") else None
-                for index, net in enumerate(strip_net)]
+    drains = {"D" + letter: letter for letter in letters}
+    strips_of = {net: [index for index in range(1, strips - 1) if strip_net[index] == net] for net in ["S", *drains]}
+    width = strip_x[-1] + END
 
     # vertical stack, with the diffusion at 0 to w
-    strips_of = {net: [index for index, other in enumerate(terminal) if other == net] for net in ("S", "DA", "DB", "DC")}
-    up = ["S"] + ["D" + letter for letter in names if top[letter]]
-    down = ["D" + letter for letter in names if not top[letter]]
+    up = ["S"] + [net for net, letter in drains.items() if top[letter] and letter not in diodes]
+    down = [net for net, letter in drains.items() if not top[letter]]
     stacked_up = any(len(strips_of[net]) > 1 for net in up)
     stacked_down = any(len(strips_of[net]) > 1 for net in down)
     gap = device.gate_to_polycont_nm
@@ -148,7 +158,6 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     drain_bottom = gate_bottom - DRAIN_DROP
     floor = drain_bottom - PAD_HALF if stacked_down else min(gate_bottom - PAD_HALF, -SINGLE_PAD)
     ceiling = source_bar + PAD_HALF if stacked_up else max(gate_top + PAD_HALF, w_nm + SINGLE_PAD)
-    width = strip_x[-1] + END
     left_pad = (0, END - STRIP_HALF_M1 - PAD_GAP)
     right_pad = (width - left_pad[1], width)
 
@@ -157,9 +166,9 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     def pin(net, rect):
         pins.setdefault(net, []).append(rect.moved(0, -floor))
 
-    def end_pads(net, y, layer_bar, span):
+    def end_pads(net, y, span):
         x0, x1 = span
-        rects.append(Rect(layer_bar, x0, y - LI_HALF, x1, y + LI_HALF))
+        rects.append(Rect("li", x0, y - LI_HALF, x1, y + LI_HALF))
         for pad_x0, pad_x1 in (left_pad, right_pad):
             if pad_x0 >= x0 and pad_x1 <= x1:
                 centre = (pad_x0 + pad_x1) // 2
@@ -177,35 +186,41 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     def finger_x(index):
         return strip_x[index] + GATE_TO_CONTACT
 
-    # gate bars
-    for letter in names:
-        members = [index for index, finger in enumerate(chain) if finger.gate == "G" + letter]
-        y = gate_top if top[letter] else gate_bottom
-        x0 = 0 if members[0] == 0 or pattern != "centre" else finger_x(members[0])
-        x1 = width if members[-1] == len(chain) - 1 or pattern != "centre" else finger_x(members[-1]) + l_nm
-        if not top[letter]:
-            x0, x1 = 0, width
-        end_pads("G" + letter, y, "li", (x0, x1))
+    # gate bars, the outermost on each side running to the cell's edge for the pins
+    for side in (True, False):
+        spans = []
+        for net in dict.fromkeys(gates[letter] for letter in letters if top[letter] == side):
+            members = [index for index, finger in enumerate(chain) if finger.gate == net]
+            spans.append([finger_x(members[0]), finger_x(members[-1]) + l_nm, net])
+        spans.sort()
+        if spans:
+            spans[0][0], spans[-1][1] = 0, width
+        for x0, x1, net in spans:
+            if x0 > 0 and x1 < width:
+                raise devices.ParameterError(f"pattern: the gate of {net} reaches neither end of the row")
+            end_pads(net, gate_top if side else gate_bottom, (x0, x1))
 
-    # drains, as bars where a net has several strips
-    for letter in names:
-        net = "D" + letter
-        members = strips_of[net]
-        if not (stacked_up if top[letter] else stacked_down):
-            single_pad(net, members[0], top[letter])
+    # diodes, tied to their gate bar
+    for letter in diodes:
+        for index in strips_of["D" + letter]:
+            x = strip_x[index]
+            rects += [Rect("m1", x - STRIP_HALF_M1, w_nm, x + STRIP_HALF_M1, gate_top + 145),
+                      Rect("mcon", x - LI_HALF, gate_top - LI_HALF, x + LI_HALF, gate_top + LI_HALF)]
+
+    # drains, as bars where a side has a net of several strips
+    for net, letter in drains.items():
+        if letter in diodes:
             continue
-        if top[letter]:
-            y = drain_top
-            x0 = 0 if pattern != "centre" or letter == "A" else strip_x[members[0]] - PAD_HALF
-            x1 = width if pattern != "centre" or letter == "B" else strip_x[members[-1]] + PAD_HALF
-            for index in members:
-                rects.append(Rect("m1", strip_x[index] - STRIP_HALF_M1, w_nm, strip_x[index] + STRIP_HALF_M1, y + PAD_HALF))
-        else:
-            y = drain_bottom
-            x0, x1 = 0, width
-            for index in members:
-                rects.append(Rect("m1", strip_x[index] - STRIP_HALF_M1, y - PAD_HALF, strip_x[index] + STRIP_HALF_M1, 0))
-        bar = Rect("m1", x0, y - PAD_HALF, x1, y + PAD_HALF)
+        members = strips_of[net]
+        upward = top[letter]
+        if not (stacked_up if upward else stacked_down):
+            single_pad(net, members[0], upward)
+            continue
+        y = drain_top if upward else drain_bottom
+        for index in members:
+            low, high = (w_nm, y + PAD_HALF) if upward else (y - PAD_HALF, 0)
+            rects.append(Rect("m1", strip_x[index] - STRIP_HALF_M1, low, strip_x[index] + STRIP_HALF_M1, high))
+        bar = Rect("m1", strip_x[members[0]] - PAD_HALF, y - PAD_HALF, strip_x[members[-1]] + PAD_HALF, y + PAD_HALF)
         rects.append(bar)
         pin(net, bar)
 
@@ -216,7 +231,7 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
             rects += [Rect("m1", x - STRIP_HALF_M1, w_nm, x + STRIP_HALF_M1, landing + 145),
                       Rect("mcon", x - LI_HALF, landing - LI_HALF, x + LI_HALF, landing + LI_HALF),
                       Rect("li", x - LI_HALF, landing - 165, x + LI_HALF, source_bar + LI_HALF)]
-        end_pads("S", source_bar, "li", (0, width))
+        end_pads("S", source_bar, (0, width))
     else:
         single_pad("S", strips_of["S"][0], True)
 
@@ -236,8 +251,6 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     script.rects([rect.moved(0, -floor) for rect in rects])
     script.add(f"save {name}")
 
-    # schematic
-    ports = ["DA", "DB"] + (["DC"] if "C" in names else []) + ["GA", "GB"] + (["GC"] if "C" in names else []) + ["S", "B"]
-    spice = TEMPLATES.get_template("matched_pair.spice.j2").render(
+    spice = TEMPLATES.get_template(template).render(
         name=name, ports=ports, fingers=chain, model=device.model, w=microns(w_nm), l=microns(l_nm))
     return Primitive(name, ports, spice, script.text(), width, ceiling - floor, pins, chain)
