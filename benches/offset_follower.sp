@@ -1,0 +1,19 @@
+rnet16_follower offset at an input of 0.30 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/rnet16_follower.spice
+.param vdd=1.2
+.param iref=5n
+
+xdut vdd 0 n out iref rnet16_follower
+vsupply vdd 0 {vdd}
+vn n 0 0.3
+ireference vdd iref {iref}
+cload out 0 1p
+
+.control
+set num_threads=1
+op
+let offset_mv = 1000 * (v(out) - v(n))
+print offset_mv
+.endc
+.end

@@ -1,0 +1,442 @@
+import math
+import os
+import re
+import sys
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+KELVIN = 273.15
+WEAK_THERMAL_VOLTAGES = 4
+STRONG_EXTRA = 0.050
+QUANTITIES = ("vgs", "vds", "vth")
+POINT_MARK = "headroom point"
+END_MARK = "headroom point end"
+
+TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_\w+$")
+DEVICE_KIND_LINE = re.compile(r"\s*(BSIM|MOS|HiSIM|PSP|VDMOS)\w*: ")
+LOG_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class HeadroomError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    path: str
+    kind: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    subcircuit: bool
+
+
+@dataclass(frozen=True)
+class Reading:
+    vgs: float
+    vds: float
+    vth: float
+
+
+@dataclass(frozen=True)
+class Stack:
+    fingers: tuple
+    ends: tuple
+    forward: tuple
+
+
+@dataclass(frozen=True)
+class Margin:
+    margin: float
+    point: str
+    stack: Stack
+    vds: float
+    overdrive: float
+    required: float
+
+
+# netlist
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise HeadroomError(f"cannot read the {what} {path}: {error.strerror}") from None
+
+
+def card_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise HeadroomError(f"continuation without a card before it: {raw.strip()}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.lower().split() for line in lines]
+
+
+def read_cells(text):
+    cells = {}
+    body = None
+    for words in card_lines(text):
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise HeadroomError("a .subckt card without a name")
+            body = []
+            cells[words[1]] = ([word for word in words[2:] if "=" not in word], body)
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None and not words[0].startswith("."):
+            body.append(words)
+    return cells
+
+
+def deck_instances(text, cells):
+    instances = {}
+    nested = 0
+    for words in card_lines(text):
+        if words[0] in (".subckt", ".control"):
+            nested += 1
+        elif words[0] in (".ends", ".endc"):
+            nested -= 1
+        elif nested == 0 and words[0].startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            if positional[-1] in cells:
+                instances[words[0]] = positional[-1]
+    return instances
+
+
+def flatten(cells, cell, prefix, nets, found):
+    ports, body = cells[cell]
+    local = dict(zip(ports, nets))
+
+    def net(name):
+        if name in ("0", "gnd"):
+            return "0"
+        return local.get(name, f"{prefix}{name}")
+
+    for words in body:
+        name = words[0]
+        if name[0] == "r" and len(words) >= 3:
+            found["joined"].append((net(words[1]), net(words[2])))
+        elif name[0] == "m":
+            if len(words) < 6:
+                raise HeadroomError(f"transistor card with fewer than four nodes: {' '.join(words)}")
+            kind = "p" if re.match(r"p|sky130_fd_pr__(special_)?pfet", words[5]) else "n"
+            found["transistors"].append(
+                Transistor(prefix + name, kind, words[5], *(net(node) for node in words[1:5]), False))
+        elif name[0] == "x":
+            positional = [word for word in words if "=" not in word]
+            nodes, model = positional[1:-1], positional[-1]
+            match = TRANSISTOR_MODEL.match(model)
+            if model in cells:
+                flatten(cells, model, f"{prefix}{name}.", [net(node) for node in nodes], found)
+            elif match:
+                if len(nodes) != 4:
+                    raise HeadroomError(f"{prefix}{name}: {model} with {len(nodes)} nodes instead of four")
+                found["transistors"].append(
+                    Transistor(prefix + name, match.group(1), model, *(net(node) for node in nodes), True))
+            else:
+                found["held"].update(net(node) for node in nodes)
+        elif name[0] != "c":
+            found["held"].update(net(node) for node in words[1:3])
+
+
+def join_pieces(found):
+    # an rc extraction splits a net into pieces joined by parasitic resistors
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for first, second in found["joined"]:
+        parent[root(first)] = root(second)
+    transistors = [Transistor(t.path, t.kind, t.model, root(t.drain), root(t.gate), root(t.source),
+                              root(t.bulk), t.subcircuit) for t in found["transistors"]]
+    return transistors, {root(net) for net in found["held"]}
+
+
+def read_circuit(deck_text, netlist_text):
+    cells = read_cells(netlist_text)
+    instances = deck_instances(deck_text, cells)
+    if not instances:
+        raise HeadroomError("the deck instantiates no cell of the netlist")
+    circuit = {}
+    for instance, cell in instances.items():
+        found = {"transistors": [], "joined": [], "held": set()}
+        ports = cells[cell][0]
+        flatten(cells, cell, "", ports, found)
+        transistors, held = join_pieces(found)
+        circuit[instance] = (transistors, held | set(ports))
+    return circuit
+
+
+def stacks(transistors, held):
+    """Chains of fingers in series, where a lone device is a chain of one finger."""
+    diffusion = defaultdict(list)
+    held = set(held)
+    for transistor in transistors:
+        diffusion[transistor.drain].append(transistor)
+        diffusion[transistor.source].append(transistor)
+        held.update((transistor.gate, transistor.bulk))
+
+    def inner(net):
+        pair = diffusion[net]
+        return (net not in held and len(pair) == 2 and pair[0] is not pair[1]
+                and (pair[0].kind, pair[0].gate, pair[0].bulk) == (pair[1].kind, pair[1].gate, pair[1].bulk))
+
+    chains = []
+    placed = set()
+    for transistor in transistors:
+        if transistor.path in placed or (inner(transistor.drain) and inner(transistor.source)):
+            continue
+        start = transistor.drain if inner(transistor.source) else transistor.source
+        net, finger = start, transistor
+        fingers, forward = [], []
+        while True:
+            fingers.append(finger)
+            forward.append(finger.source == net)
+            placed.add(finger.path)
+            net = finger.drain if finger.source == net else finger.source
+            if not inner(net):
+                break
+            finger = next(other for other in diffusion[net] if other is not finger)
+        chains.append(Stack(tuple(fingers), (start, net), tuple(forward)))
+    loose = [transistor.path for transistor in transistors if transistor.path not in placed]
+    if loose:
+        raise HeadroomError(f"fingers in series with no end: {', '.join(sorted(loose))}")
+    return chains
+
+
+# simulator output
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise HeadroomError(f"{where}: {text} is no number") from None
+    if not math.isfinite(value):
+        raise HeadroomError(f"{where}: {text} is not finite")
+    return value
+
+
+def read_points(text, log):
+    """Operating points of the log as [(label, {device name: Reading})], in the order run."""
+    lines = text.splitlines()
+    points = []
+    index = 0
+    while index < len(lines):
+        line = lines[index].strip()
+        index += 1
+        if not line.startswith(POINT_MARK) or line == END_MARK:
+            continue
+        label = line[len(POINT_MARK):].strip()
+        if not label:
+            raise HeadroomError(f"{log}:{index}: a point line without its input voltage")
+        readings = {}
+        index = read_table(lines, index, log, readings)
+        if not readings:
+            raise HeadroomError(f"{log}: the table at point {label} is empty")
+        points.append((label, readings))
+    if not points:
+        raise HeadroomError(f"{log}: no '{POINT_MARK}' table")
+    return points
+
+
+def read_table(lines, index, log, readings):
+    names = None
+    rows = {}
+    while True:
+        if index == len(lines):
+            raise HeadroomError(f"{log}: a table runs to the end without '{END_MARK}'")
+        line = lines[index]
+        words = line.split()
+        index += 1
+        where = f"{log}:{index}"
+        if not words or DEVICE_KIND_LINE.match(line):
+            continue
+        if line.strip() == END_MARK or words[0] == "device":
+            if names is not None:
+                store_block(names, rows, readings, where)
+            if line.strip() == END_MARK:
+                return index
+            names, rows = words[1:], {}
+            if not names:
+                raise HeadroomError(f"{where}: a device line without devices")
+        elif names is not None and words[0] == "model" and len(words) == len(names) + 1:
+            continue
+        elif names is not None and len(words) == len(names) + 1 and re.fullmatch(r"[a-z]\w*", words[0]):
+            rows[words[0]] = [parse_number(word, where) for word in words[1:]]
+        else:
+            raise HeadroomError(f"{where}: unparsed line in a device table: {line.strip()}")
+
+
+def store_block(names, rows, readings, where):
+    missing = [quantity for quantity in QUANTITIES if quantity not in rows]
+    if missing:
+        raise HeadroomError(f"{where}: the devices {names[0]} ... have no {', '.join(missing)} row")
+    for column, name in enumerate(names):
+        if name in readings:
+            raise HeadroomError(f"{where}: device {name} twice at one point")
+        readings[name] = Reading(*(rows[quantity][column] for quantity in QUANTITIES))
+
+
+# matching table columns to the netlist
+
+def simulator_name(instance, transistor):
+    name = f"m.{instance}.{transistor.path}"
+    return f"{name}.m{transistor.model}" if transistor.subcircuit else name
+
+
+def match_names(names, circuit):
+    # ngspice cuts every name in its device table to 21 characters
+    full = [(simulator_name(instance, transistor), instance, transistor.path)
+            for instance, (transistors, _) in circuit.items() for transistor in transistors]
+    matched = {}
+    for name in names:
+        found = [(instance, path) for simulated, instance, path in full if simulated.startswith(name)]
+        if not found:
+            raise HeadroomError(f"device {name} is in no cell of the netlist")
+        if len(found) > 1:
+            raise HeadroomError(f"device {name} fits {len(found)} transistors once cut to 21 characters,"
+                                " so shorter instance names are needed")
+        matched[name] = found[0]
+    absent = [f"{instance}.{path}" for _, instance, path in full if (instance, path) not in matched.values()]
+    if absent:
+        raise HeadroomError(f"{len(absent)} transistors of the netlist are not in the table, first {absent[0]}")
+    if len(set(matched.values())) != len(matched):
+        raise HeadroomError("two table columns name the same transistor")
+    return matched
+
+
+def by_instance(points, circuit):
+    """Readings as {instance: [(label, {path: Reading})]}, with the same devices at every point."""
+    reference = None
+    resolved = {instance: [] for instance in circuit}
+    for label, readings in points:
+        if reference is None:
+            reference = (label, set(readings))
+        elif set(readings) != reference[1]:
+            raise HeadroomError(f"point {label} lists {len(readings)} devices, point {reference[0]} "
+                                f"{len(reference[1])}")
+        local = {instance: {} for instance in circuit}
+        for name, (instance, path) in match_names(readings, circuit).items():
+            local[instance][path] = readings[name]
+        for instance in circuit:
+            resolved[instance].append((label, local[instance]))
+    return resolved
+
+
+# margins
+
+def normalised(reading, kind):
+    # ngspice prints a pfet's vgs, vds and vth with nfet signs, so a negative threshold means that
+    # the table gives the pfet in its own polarity and every sign is turned
+    if kind == "p" and reading.vth < 0:
+        return Reading(-reading.vgs, -reading.vds, -reading.vth)
+    return reading
+
+
+def check_polarity(transistors, readings, label):
+    signs = {readings[t.path].vth < 0 for t in transistors if t.kind == "p"}
+    if len(signs) > 1:
+        raise HeadroomError(f"pfet thresholds of both signs at point {label}, so the table's polarity is unclear")
+
+
+def stack_margin(stack, readings, thermal):
+    # the inner fingers of a stack run in triode by design, so a stack is judged from its outer
+    # source to its outer drain with the gate voltage and threshold of its source-end finger
+    values = [normalised(readings[finger.path], finger.kind) for finger in stack.fingers]
+    across = sum(value.vds if forward else -value.vds for value, forward in zip(values, stack.forward))
+    position = 0 if across >= 0 else -1
+    value, forward = values[position], stack.forward[position]
+    at_source = forward if across >= 0 else not forward
+    gate = value.vgs if at_source else value.vgs - value.vds
+    overdrive = gate - value.vth
+
+    # moderate inversion has no sharp edge, so above threshold the larger requirement holds
+    required = WEAK_THERMAL_VOLTAGES * thermal
+    if overdrive > 0:
+        required = max(required, overdrive + STRONG_EXTRA)
+    return abs(across), overdrive, required
+
+
+def margins(circuit, points, thermal):
+    resolved = by_instance(points, circuit)
+    found = []
+    for instance, (transistors, held) in circuit.items():
+        # shorted dummies carry no signal
+        active = [transistor for transistor in transistors if transistor.drain != transistor.source]
+        for label, readings in resolved[instance]:
+            check_polarity(active, readings, label)
+        for stack in stacks(active, held):
+            for label, readings in resolved[instance]:
+                vds, overdrive, required = stack_margin(stack, readings, thermal)
+                found.append(Margin(vds - required, label, stack, vds, overdrive, required))
+    if not found:
+        raise HeadroomError("no transistor to judge: every one is a shorted dummy or there is none")
+    return found
+
+
+def describe(worst, points):
+    first = worst.stack.fingers[0]
+    count = len(worst.stack.fingers)
+    what = f"{first.path} and {count - 1} more in series" if count > 1 else first.path
+    region = "strong" if worst.overdrive > 0 else "weak"
+    return (f"limiting device {what} ({first.model}, {worst.stack.ends[0]} to {worst.stack.ends[1]}, "
+            f"gate {first.gate}) at input {worst.point} V: vds {1000 * worst.vds:.1f} mV, overdrive "
+            f"{1000 * worst.overdrive:.1f} mV ({region} inversion), needs {1000 * worst.required:.1f} mV, "
+            f"worst of {points} points")
+
+
+def thermal_voltage(environ, log_text, log):
+    text = environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise HeadroomError("SIGNOFF_TEMP is not set")
+    celsius = parse_number(text, "SIGNOFF_TEMP")
+    for simulated in LOG_TEMPERATURE.findall(log_text):
+        if abs(parse_number(simulated, log) - celsius) > 0.01:
+            raise HeadroomError(f"{log}: the run was at {simulated} C, SIGNOFF_TEMP says {text} C")
+    return BOLTZMANN_OVER_CHARGE * (celsius + KELVIN)
+
+
+def run(environ):
+    folder = environ.get("SIGNOFF_DIR")
+    netlist = environ.get("SIGNOFF_NETLIST")
+    if not folder:
+        raise HeadroomError("SIGNOFF_DIR is not set")
+    if not netlist:
+        raise HeadroomError("SIGNOFF_NETLIST is not set")
+    log = Path(folder) / "run.log"
+    log_text = read_text(log, "simulator log")
+    thermal = thermal_voltage(environ, log_text, log)
+    points = read_points(log_text, log)
+    circuit = read_circuit(read_text(Path(folder) / "run.sp", "deck"), read_text(netlist, "netlist"))
+    found = margins(circuit, points, thermal)
+    worst = min(found, key=lambda margin: margin.margin)
+    return worst, len(points)
+
+
+def main(environ=None):
+    try:
+        worst, points = run(os.environ if environ is None else environ)
+    except HeadroomError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    print(f"min_margin_mv = {1000 * worst.margin:.2f}")
+    print(describe(worst, points))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
