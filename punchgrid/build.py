@@ -7,6 +7,7 @@ CELLS = {
     "rnet16_follower": follower.follower,
     "matched_pair_example": examples.matched_pair_example,
     "guard_ring_example": examples.guard_ring_example,
+    "ratio_mirror_example": examples.ratio_mirror_example,
 }
 
 

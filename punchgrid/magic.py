@@ -100,7 +100,8 @@ class Script:
         self.lines.extend(lines)
 
     def start(self, cell):
-        self.add(f"load {cell} -silent", "snap internal", "box values 0 0 0 0")
+        # load reads a cell left on disk by an earlier build, so the old file goes first
+        self.add(f"file delete -force {cell}.mag", f"load {cell} -silent", "snap internal", "box values 0 0 0 0")
 
     def rect(self, rect):
         self.add(f"pg_rect {rect.layer} {units(rect.x0)} {units(rect.y0)} {units(rect.x1)} {units(rect.y1)}")

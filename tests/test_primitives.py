@@ -12,6 +12,7 @@ from punchgrid.layout import Cell
 from punchgrid.magic import Rect
 from punchgrid.primitives.guard_ring import guard_ring
 from punchgrid.primitives.matched_pair import matched_pair
+from punchgrid.primitives.ratio_mirror import ratio_mirror
 
 ROOT = Path(__file__).parent.parent
 
@@ -259,4 +260,41 @@ def test_build_renders_every_cell(tmp_path):
         assert f".subckt {name} " in (tmp_path / "spice" / f"{name}.spice").read_text()
         tcl = (tmp_path / "tcl" / f"{name}.tcl").read_text()
         assert "if {[catch {" in tcl
+        for cell in re.findall(r"(?m)^load (\S+) -silent$", tcl):
+            assert f"file delete -force {cell}.mag\nload {cell} -silent" in tcl
         assert re.search(r"\} message\]\} \{\n\s*puts stderr [^\n]*\n\s*exit 1\n\}\nquit -noprompt\n$", tcl)
+
+
+def test_ratio_mirror_legs_and_diode():
+    mirror = ratio_mirror("mirror", "nfet_01v8_lvt", 1, 4, [1, 2, 6])
+    legs = [finger.device for finger in mirror.fingers[1:-1]]
+    assert legs == ["0"] + ["1"] * 2 + ["2"] * 6
+    assert all(finger.gate == "D0" for finger in mirror.fingers)
+    assert mirror.ports == ["D0", "D1", "D2", "S", "B"]
+    assert any(finger.drain == "D0" or finger.source == "D0" for finger in mirror.fingers[1:-1])
+    for finger in mirror.fingers[1:-1]:
+        assert "S" in (finger.drain, finger.source)
+
+
+def test_ratio_mirror_pins_inside():
+    mirror = ratio_mirror("mirror", "pfet_01v8_lvt", 0.84, 5, [2, 2, 3], series=2)
+    for net in ("D0", "D1", "D2", "S"):
+        for rect in mirror.pins[net]:
+            assert 0 <= rect.x0 < rect.x1 <= mirror.width_nm and 0 <= rect.y0 < rect.y1 <= mirror.height_nm
+            assert all(value % 5 == 0 for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+
+
+@pytest.mark.parametrize("ratio, message", [
+    (None, "^ratio: "), ([4], "^ratio: "), ("1,2", "^ratio: "), ([1, 3, 2], "^ratio: output 1 has 3 units"),
+    ([1, 0], "^ratio: "), ([1, "x"], "^ratio: "), ([1, 2.5], "^ratio: "),
+])
+def test_ratio_mirror_rejects(ratio, message):
+    with pytest.raises(ParameterError, match=message):
+        ratio_mirror("mirror", "nfet_01v8_lvt", 1, 4, ratio)
+
+
+def test_ratio_mirror_rejects_kit_and_length():
+    with pytest.raises(ParameterError, match="^kit: "):
+        ratio_mirror("mirror", "nfet_01v8_lvt", 1, 4, [1, 2], kit="nokit")
+    with pytest.raises(ParameterError, match="^l: "):
+        ratio_mirror("mirror", "pfet_01v8_lvt", 1, 0.3, [1, 2])

@@ -5,6 +5,7 @@ import jinja2
 from ..layout import Cell
 from ..primitives.guard_ring import guard_ring
 from ..primitives.matched_pair import matched_pair
+from ..primitives.ratio_mirror import ratio_mirror
 
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(pathlib.Path(__file__).parent / "templates"),
                                undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -37,3 +38,14 @@ def guard_ring_example():
     cell.port("B", ring.pin("B"))
     spice = TEMPLATES.get_template("guard_ring_example.spice.j2").render(pair=pair.name, ring=ring.primitive.name)
     return cell, pair.spice + ring.primitive.spice + spice
+
+
+def ratio_mirror_example():
+    mirror = ratio_mirror("ratio_mirror_example_mirror", "nfet_01v8_lvt", 0.42, 1, [1, 2, 1])
+    cell = Cell("ratio_mirror_example")
+    placed, ring = ringed(cell, mirror, "ratio_mirror_example_ring", "substrate", "thin")
+    for net in ("D0", "D1", "D2", "S"):
+        cell.port(net, placed.pin(net))
+    cell.port("B", ring.pin("B"))
+    spice = TEMPLATES.get_template("ratio_mirror_example.spice.j2").render(mirror=mirror.name, ring=ring.primitive.name)
+    return cell, mirror.spice + ring.primitive.spice + spice
