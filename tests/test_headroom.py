@@ -96,36 +96,18 @@ def test_printed_figure_and_limiting_device(tmp_path, capsys):
 
 # broken inputs
 
-def test_missing_log(tmp_path, capsys):
-    assert "cannot read the simulator log" in failure(tmp_path, capsys, None)
-
-
-def test_garbled_line(tmp_path, capsys):
-    assert "unparsed line in a device table" in failure(tmp_path, capsys, "garbled.txt")
-
-
-def test_warning_inside_a_table(tmp_path, capsys):
-    assert "Warning: singular matrix" in failure(tmp_path, capsys, "warning.txt")
-
-
-def test_empty_table(tmp_path, capsys):
-    assert "table at point 0.20 is empty" in failure(tmp_path, capsys, "empty_table.txt")
-
-
-def test_no_table(tmp_path, capsys):
-    assert "no 'headroom point' table" in failure(tmp_path, capsys, "no_tables.txt")
-
-
-def test_table_without_end(tmp_path, capsys):
-    assert "runs to the end" in failure(tmp_path, capsys, "unended.txt")
-
-
-def test_count_differs_between_points(tmp_path, capsys):
-    assert "point 0.40 lists 7 devices, point 0.20 8" in failure(tmp_path, capsys, "count_differs.txt")
-
-
-def test_device_missing_from_netlist(tmp_path, capsys):
-    assert "m.xdut.xq.msky130_fd_ is in no cell" in failure(tmp_path, capsys, "stranger.txt")
+@pytest.mark.parametrize("case, message", [
+    (None, "cannot read the simulator log"),
+    ("garbled.txt", "unparsed line in a device table"),
+    ("warning.txt", "Warning: singular matrix"),
+    ("empty_table.txt", "table at point 0.20 is empty"),
+    ("no_tables.txt", "no 'headroom point' table"),
+    ("unended.txt", "runs to the end"),
+    ("count_differs.txt", "point 0.40 lists 7 devices, point 0.20 8"),
+    ("stranger.txt", "m.xdut.xq.msky130_fd_ is in no cell"),
+])
+def test_broken_log(tmp_path, capsys, case, message):
+    assert message in failure(tmp_path, capsys, case)
 
 
 def test_only_dummies(tmp_path, capsys):

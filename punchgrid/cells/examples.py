@@ -18,34 +18,28 @@ def ringed(cell, primitive, ring_name, kind, oxide, x=0, y=0):
     return placed, placed_ring
 
 
-def matched_pair_example():
-    pair = matched_pair("matched_pair_example_pair", "nfet_03v3_nvt", 2, 0.9, 2)
-    cell = Cell("matched_pair_example")
-    placed, ring = ringed(cell, pair, "matched_pair_example_ring", "substrate", "thick")
-    for net in ("DA", "DB", "GA", "GB", "S"):
+def example(name, primitive, kind, oxide):
+    """A primitive in its ring, with every net of the primitive as a port and the ring as B."""
+    cell = Cell(name)
+    placed, ring = ringed(cell, primitive, f"{name}_ring", kind, oxide)
+    for net in primitive.ports[:-1]:
         cell.port(net, placed.pin(net))
     cell.port("B", ring.pin("B"))
-    spice = TEMPLATES.get_template("matched_pair_example.spice.j2").render(pair=pair.name, ring=ring.primitive.name)
-    return cell, pair.spice + ring.primitive.spice + spice
+    spice = TEMPLATES.get_template("example.spice.j2").render(
+        name=name, ports=primitive.ports, primitive=primitive.name, ring=ring.primitive.name)
+    return cell, primitive.spice + ring.primitive.spice + spice
+
+
+def matched_pair_example():
+    pair = matched_pair("matched_pair_example_pair", "nfet_03v3_nvt", 2, 0.9, 2)
+    return example("matched_pair_example", pair, "substrate", "thick")
 
 
 def guard_ring_example():
     pair = matched_pair("guard_ring_example_pair", "pfet_01v8_lvt", 0.42, 1, 2, pattern="common_centroid")
-    cell = Cell("guard_ring_example")
-    placed, ring = ringed(cell, pair, "guard_ring_example_ring", "well", "thin")
-    for net in ("DA", "DB", "GA", "GB", "S"):
-        cell.port(net, placed.pin(net))
-    cell.port("B", ring.pin("B"))
-    spice = TEMPLATES.get_template("guard_ring_example.spice.j2").render(pair=pair.name, ring=ring.primitive.name)
-    return cell, pair.spice + ring.primitive.spice + spice
+    return example("guard_ring_example", pair, "well", "thin")
 
 
 def ratio_mirror_example():
     mirror = ratio_mirror("ratio_mirror_example_mirror", "nfet_01v8_lvt", 0.42, 1, [1, 2, 1])
-    cell = Cell("ratio_mirror_example")
-    placed, ring = ringed(cell, mirror, "ratio_mirror_example_ring", "substrate", "thin")
-    for net in ("D0", "D1", "D2", "S"):
-        cell.port(net, placed.pin(net))
-    cell.port("B", ring.pin("B"))
-    spice = TEMPLATES.get_template("ratio_mirror_example.spice.j2").render(mirror=mirror.name, ring=ring.primitive.name)
-    return cell, mirror.spice + ring.primitive.spice + spice
+    return example("ratio_mirror_example", mirror, "substrate", "thin")
