@@ -13,7 +13,7 @@ def primitives():
     return {
         "input": matched_pair(f"{NAME}_input", "nfet_03v3_nvt", 5, 0.9, 8),
         "chain": matched_pair(f"{NAME}_chain", "pfet_01v8_lvt", 0.84, 5, 1, series=4),
-        "cascode": matched_pair(f"{NAME}_cascode", "pfet_01v8_lvt", 1, 0.35, 1),
+        "cascode": matched_pair(f"{NAME}_cascode", "pfet_01v8_lvt", 0.75, 0.5, 1),
         "mirror": matched_pair(f"{NAME}_mirror", "nfet_01v8_lvt", 0.42, 8, 1, series=2),
         "bias": ratio_mirror(f"{NAME}_bias", "nfet_01v8_lvt", 1, 4, [1, 2, 6]),
     }
