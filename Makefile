@@ -32,7 +32,7 @@ all: signoff
 test: layout
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; unit=$$?; \
 	middle=$$(date +%s); $(SIGNOFF_RUN); verdict=$$?; end=$$(date +%s); \
-	echo "minutes: unit tests $$(( (middle - start + 30) / 60 )), sign-off $$(( (end - middle + 30) / 60 ))"; \
+	awk -v a=$$start -v b=$$middle -v c=$$end 'BEGIN { printf "minutes: unit tests %.1f, sign-off %.1f\n", (b - a) / 60, (c - b) / 60 }'; \
 	test $$unit -eq 0 && test $$verdict -eq 0
 
 install: $(VENV)/installed
