@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first release of rnet16 contains the follower rnet16_follower and two layout primitives, matched_pair and guard_ring, with their example cells matched_pair_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and its cascode bias is generated inside the cell. Sign-off runs two benches of the follower. The headroom bench headroom_follower sweeps the follower input N from 0.20 to 0.40 V at the five corners and reports the worst abs(OUT - N) and the smallest VDS margin of every pair, source, cascode and mirror device. Its figures are judged by the rows follower_tracking and follower_margin of signoff/rnet16.toml. The mismatch bench offset_follower takes OUT - N at 0.30 V over 30 samples at tt, for the stretch row follower_offset.
+The first release of rnet16 contains the follower rnet16_follower and three layout primitives, matched_pair, ratio_mirror and guard_ring, with their example cells matched_pair_example, ratio_mirror_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and its cascode bias is generated inside the cell. Sign-off runs two benches of the follower. The headroom bench headroom_follower sweeps the follower input N from 0.20 to 0.40 V at the five corners and reports the worst abs(OUT - N) and the smallest VDS margin of every pair, source, cascode and mirror device. Its figures are judged by the rows follower_tracking and follower_margin of signoff/rnet16.toml, and by follower_margin_ff_low_supply, which holds the margin at ff, 85 °C and 1.14 V. The mismatch bench offset_follower takes OUT - N at 0.30 V over 30 samples at tt, for the stretch row follower_offset.
 
 The input stage, the resistor half with its bias circuit, the bias mirrors, the ROM, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
 
@@ -31,7 +31,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, w
      - A pair drain under a PMOS diode sits at VDD - VSG, and VSG reached 0.77 to 0.88 V at ss_cold and sf_cold. With its input at 0.50 V the follower output stayed near 0.3 to 0.4 V. The narrowest corner is sf_cold.
      - Serious
      - Common mode 0.30 V with inputs from 0.20 to 0.40 V. The four headroom stacks must hold at every corner, and loads and sources run at a VSG that leaves the pair 4 U_T.
-     - For the follower, bench headroom_follower at all five corners, sf_cold among them, with the rows follower_tracking and follower_margin. The run of the crossings outside CI has not been made. The input stage and the resistor bias amplifier are not built yet, and the same bench is to be extended to them.
+     - For the follower, bench headroom_follower at all five corners, sf_cold among them, with the rows follower_tracking and follower_margin. The crossings were run for the follower outside CI, on the extracted netlist, and *Corner crossings of rnet16* holds the commands and the figures. The first cascode sizing failed the margin row at ff with 85 °C and 1.14 V near the top of the input range, where both pair devices fell short of 4 U_T. Cascodes resized to 0.75/0.5 µm mended it, both rows now hold at every crossing, and the row follower_margin_ff_low_supply runs that crossing in CI. The input stage and the resistor bias amplifier are not built yet, and the same bench is to be extended to them.
    * - 3
      - Fixed loads against a 25:1 code range
      - A PMOS load wide enough for the largest code leaked 5.9 nA at VSG = 0 at fs_hot, which is more than the 1 nA of one branch at the smallest code. A follower on a 2 nA tail stayed at 1.12 V for every input.
