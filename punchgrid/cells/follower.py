@@ -23,10 +23,6 @@ def um(nm):
     return nm / 1000
 
 
-def centre(rect):
-    return rect.centre
-
-
 def follower():
     parts = primitives()
     cell = Cell(NAME)
@@ -84,9 +80,6 @@ def follower():
     sources = cell.place(chain, "sources", *sources_at)
     diode = cell.place(chain, "diode", *diode_at)
 
-    def pad(placed, net, index=0):
-        return placed.pin(net, index)
-
     def drop(x, y0, y1):
         cell.via1(x, y0)
         cell.via1(x, y1)
@@ -103,61 +96,61 @@ def follower():
     cell.add(Rect("m1", mirror_s.x0, mirror_s.y0, mirror_s.x1, ring_n.pin("B", 2).y1))
     left_pad = ring_n.pin("B", 3)
     cell.add(Rect("m1", left_pad.x0, bias_s.y0, bias_s.x1, bias_s.y1))
-    drop(tie_x, centre(ring_n.pin("B", 1))[1], centre(ring_t.pin("B"))[1])
+    drop(tie_x, ring_n.pin("B", 1).centre[1], ring_t.pin("B").centre[1])
     cell.add(Rect("m1", diode_da.x0, diode_da.y0, diode_da.x1, ring_p.pin("B", 1).y1))
-    drop(sources_s.centre[0], sources_s.centre[1], centre(ring_p.pin("B", 2))[1])
-    drop(vdd_tie_x, centre(ring_c.pin("B"))[1], centre(ring_p.pin("B", 0))[1])
+    drop(sources_s.centre[0], sources_s.centre[1], ring_p.pin("B", 2).centre[1])
+    drop(vdd_tie_x, ring_c.pin("B").centre[1], ring_p.pin("B", 0).centre[1])
 
     # tail
-    native_s = pad(pair, "S", 1)
+    native_s = pair.pin("S", 1)
     tail_x = native_s.centre[0]
-    drop(tail_x, native_s.centre[1], centre(pad(row_bias, "D2"))[1])
+    drop(tail_x, native_s.centre[1], row_bias.pin("D2").centre[1])
 
     # vbp: gates of the pmos rows, the diode's drain, the cascode gates and the nmos sink
-    link(pad(sources, "GB"), pad(sources, "GA"))
-    link(pad(sources, "GA"), pad(diode, "GB"))
-    link(pad(diode, "GB"), pad(diode, "GA"))
-    diode_db, diode_gb = pad(diode, "DB"), pad(diode, "GB", 1)
+    link(sources.pin("GB"), sources.pin("GA"))
+    link(sources.pin("GA"), diode.pin("GB"))
+    link(diode.pin("GB"), diode.pin("GA"))
+    diode_db, diode_gb = diode.pin("DB"), diode.pin("GB", 1)
     cell.add(Rect("m1", diode_db.x0, diode_db.y0, diode_gb.x1, diode_gb.y1))
-    sink = pad(row_bias, "D1")
-    vbp_xs = [centre(pad(sources, "GB"))[0], sink.centre[0]]
-    drop(vbp_xs[0], centre(pad(sources, "GB"))[1], vbp_y)
+    sink = row_bias.pin("D1")
+    vbp_xs = [sources.pin("GB").centre[0], sink.centre[0]]
+    drop(vbp_xs[0], sources.pin("GB").centre[1], vbp_y)
     drop(sink.centre[0], sink.centre[1], vbp_y)
     for placed in (cas1, cas2):
-        link(pad(placed, "GB"), pad(placed, "GA"))
-        gate = pad(placed, "GA")
+        link(placed.pin("GB"), placed.pin("GA"))
+        gate = placed.pin("GA")
         drop(gate.centre[0], gate.centre[1], vbp_y)
         vbp_xs.append(gate.centre[0])
     trunk(vbp_y, min(vbp_xs), max(vbp_xs))
 
     # fold nodes
-    f1_x = centre(pad(sources, "DA"))[0]
-    drop(f1_x, centre(pad(pair, "DA"))[1], centre(pad(sources, "DA"))[1])
+    f1_x = sources.pin("DA").centre[0]
+    drop(f1_x, pair.pin("DA").centre[1], sources.pin("DA").centre[1])
     cell.via1(f1_x, f1_y)
-    cascode_f1 = pad(cas1, "DA")
+    cascode_f1 = cas1.pin("DA")
     drop(cascode_f1.centre[0], cascode_f1.centre[1], f1_y)
     trunk(f1_y, f1_x, cascode_f1.centre[0])
 
     f2_x = 18000
-    drop(f2_x, centre(pad(pair, "DB"))[1], f2_y)
-    sources_f2 = pad(sources, "DB")
+    drop(f2_x, pair.pin("DB").centre[1], f2_y)
+    sources_f2 = sources.pin("DB")
     drop(sources_f2.centre[0], sources_f2.centre[1], f2_y)
-    cascode_f2 = pad(cas2, "DA")
+    cascode_f2 = cas2.pin("DA")
     drop(cascode_f2.centre[0], cascode_f2.centre[1], f2_y)
     trunk(f2_y, f2_x, sources_f2.centre[0])
 
     # mirror input and output
-    link(pad(row_mirror, "GB"), pad(row_mirror, "GA"))
-    mirror_ga, mirror_da = pad(row_mirror, "GA"), pad(row_mirror, "DA")
+    link(row_mirror.pin("GB"), row_mirror.pin("GA"))
+    mirror_ga, mirror_da = row_mirror.pin("GA"), row_mirror.pin("DA")
     cell.add(Rect("m1", mirror_ga.x0, mirror_da.y1 - 180, mirror_da.x1, mirror_da.y1))
-    cascode_d1 = pad(cas1, "DB")
+    cascode_d1 = cas1.pin("DB")
     drop(mirror_da.centre[0], mirror_da.centre[1], d1_y)
     drop(cascode_d1.centre[0], cascode_d1.centre[1], d1_y)
     trunk(d1_y, mirror_da.centre[0], cascode_d1.centre[0])
 
-    feedback = pad(pair, "GB")
-    mirror_out = pad(row_mirror, "DB")
-    cascode_out = pad(cas2, "DB")
+    feedback = pair.pin("GB")
+    mirror_out = row_mirror.pin("DB")
+    cascode_out = cas2.pin("DB")
     drop(feedback.centre[0], feedback.centre[1], out_y)
     drop(mirror_out.centre[0], mirror_out.centre[1], out_y)
     drop(cascode_out.centre[0], cascode_out.centre[1], out_y)
@@ -165,8 +158,8 @@ def follower():
     cell.add(out_trunk)
 
     # ports on metal of the top cell
-    for name, rect in (("VDD", ring_p.pin("B", 1)), ("VSS", ring_n.pin("B", 0)), ("N", pad(pair, "GA")),
-                       ("OUT", out_trunk), ("IREF", pad(row_bias, "D0"))):
+    for name, rect in (("VDD", ring_p.pin("B", 1)), ("VSS", ring_n.pin("B", 0)), ("N", pair.pin("GA")),
+                       ("OUT", out_trunk), ("IREF", row_bias.pin("D0"))):
         if rect is not out_trunk:
             cell.add(rect)
         cell.port(name, rect)
