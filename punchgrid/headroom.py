@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -13,10 +14,15 @@ STRONG_EXTRA = 0.050
 QUANTITIES = ("vgs", "vds", "vth")
 POINT_MARK = "headroom point"
 END_MARK = "headroom point end"
+NAME_WIDTH = 21
 
 TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_\w+$")
 DEVICE_KIND_LINE = re.compile(r"\s*(BSIM|MOS|HiSIM|PSP|VDMOS)\w*: ")
 LOG_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+SIMULATOR_TROUBLE = re.compile(
+    r"\s*(error|warning|fatal error|panic|internal error|external error|doanalyses:)|.*simulation\(s\) aborted",
+    re.IGNORECASE)
+LOOP_VARIABLE = re.compile(r"\$(\w+)")
 
 
 class HeadroomError(Exception):
@@ -128,11 +134,12 @@ def flatten(cells, cell, prefix, nets, found):
         if name[0] == "r" and len(words) >= 3:
             found["joined"].append((net(words[1]), net(words[2])))
         elif name[0] == "m":
-            if len(words) < 6:
+            positional = [word for word in words if "=" not in word]
+            if len(positional) < 6:
                 raise HeadroomError(f"transistor card with fewer than four nodes: {' '.join(words)}")
-            kind = "p" if re.match(r"p|sky130_fd_pr__(special_)?pfet", words[5]) else "n"
+            kind = "p" if re.match(r"p|sky130_fd_pr__(special_)?pfet", positional[5]) else "n"
             found["transistors"].append(
-                Transistor(prefix + name, kind, words[5], *(net(node) for node in words[1:5]), False))
+                Transistor(prefix + name, kind, positional[5], *(net(node) for node in positional[1:5]), False))
         elif name[0] == "x":
             positional = [word for word in words if "=" not in word]
             nodes, model = positional[1:-1], positional[-1]
@@ -238,6 +245,8 @@ def read_points(text, log):
     while index < len(lines):
         line = lines[index].strip()
         index += 1
+        if SIMULATOR_TROUBLE.match(line):
+            raise HeadroomError(f"{log}:{index}: {line}")
         if not line.startswith(POINT_MARK) or line == END_MARK:
             continue
         label = line[len(POINT_MARK):].strip()
@@ -291,6 +300,44 @@ def store_block(names, rows, readings, where):
         readings[name] = Reading(*(rows[quantity][column] for quantity in QUANTITIES))
 
 
+def sweep(deck_text, deck):
+    """Point labels that the echo lines inside the deck's foreach loops print, in the order run."""
+    labels = []
+    loops = []
+    control = False
+    for line in deck_text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif not control:
+            continue
+        elif keyword == "foreach" and len(words) > 1:
+            loops.append((words[1], words[2:]))
+        elif keyword in ("while", "repeat", "dowhile", "if"):
+            loops.append((None, [None]))
+        elif keyword == "end":
+            del loops[-1:]
+        elif keyword == "echo" and any(name for name, _ in loops):
+            text = " ".join(words[1:]).strip('"')
+            if not text.startswith(POINT_MARK) or text == END_MARK:
+                continue
+            template = text[len(POINT_MARK):].strip()
+            names = [name for name, _ in loops]
+            for values in itertools.product(*(values for _, values in loops)):
+                bound = dict(zip(names, values))
+                labels.append(LOOP_VARIABLE.sub(lambda variable: bound.get(variable[1], variable[0]), template))
+    if not labels:
+        raise HeadroomError(f"{deck}: no foreach loop echoes '{POINT_MARK}'")
+    return labels
+
+
+def check_sweep(points, labels, log):
+    found = [label for label, _ in points]
+    if found != labels:
+        raise HeadroomError(f"{log}: points {', '.join(found)} where the deck sweeps {', '.join(labels)}")
+
+
 # matching table columns to the netlist
 
 def simulator_name(instance, transistor):
@@ -299,17 +346,17 @@ def simulator_name(instance, transistor):
 
 
 def match_names(names, circuit):
-    # ngspice cuts every name in its device table to 21 characters
+    # ngspice cuts every name in its device table to 21 characters, so a shorter name is whole
     full = [(simulator_name(instance, transistor), instance, transistor.path)
             for instance, (transistors, _) in circuit.items() for transistor in transistors]
     matched = {}
     for name in names:
-        found = [(instance, path) for simulated, instance, path in full if simulated.startswith(name)]
+        found = [(instance, path) for simulated, instance, path in full if simulated[:NAME_WIDTH] == name]
         if not found:
             raise HeadroomError(f"device {name} is in no cell of the netlist")
         if len(found) > 1:
-            raise HeadroomError(f"device {name} fits {len(found)} transistors once cut to 21 characters,"
-                                " so shorter instance names are needed")
+            raise HeadroomError(f"device {name} fits {len(found)} transistors once cut to {NAME_WIDTH}"
+                                " characters, so shorter instance names are needed")
         matched[name] = found[0]
     absent = [f"{instance}.{path}" for _, instance, path in full if (instance, path) not in matched.values()]
     if absent:
@@ -420,8 +467,11 @@ def run(environ):
     log = Path(folder) / "run.log"
     log_text = read_text(log, "simulator log")
     thermal = thermal_voltage(environ, log_text, log)
+    deck = Path(folder) / "run.sp"
+    deck_text = read_text(deck, "deck")
     points = read_points(log_text, log)
-    circuit = read_circuit(read_text(Path(folder) / "run.sp", "deck"), read_text(netlist, "netlist"))
+    check_sweep(points, sweep(deck_text, deck), log)
+    circuit = read_circuit(deck_text, read_text(netlist, "netlist"))
     found = margins(circuit, points, thermal)
     worst = min(found, key=lambda margin: margin.margin)
     return worst, len(points)

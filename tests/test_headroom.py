@@ -11,8 +11,8 @@ CASES = Path(__file__).parent / "cases" / "headroom"
 ROOT = Path(__file__).parent.parent
 
 
-def run_case(tmp_path, log, netlist="cells.spice", temperature="27"):
-    shutil.copy(CASES / "run.sp", tmp_path / "run.sp")
+def run_case(tmp_path, log, netlist="cells.spice", temperature="27", deck="run.sp"):
+    shutil.copy(CASES / deck, tmp_path / "run.sp")
     shutil.copy(CASES / netlist, tmp_path / "cells.spice")
     if log is not None:
         shutil.copy(CASES / log, tmp_path / "run.log")
@@ -30,6 +30,15 @@ def worst_of(tmp_path, log, **options):
 def failure(tmp_path, capsys, log, **options):
     assert headroom.main(run_case(tmp_path, log, **options)) == 1
     return capsys.readouterr().err
+
+
+def environ_failure(capsys, environ):
+    assert headroom.main(environ) == 1
+    return capsys.readouterr().err
+
+
+def case_circuit(netlist):
+    return headroom.read_circuit((CASES / "run.sp").read_text(), (CASES / netlist).read_text())
 
 
 # limits
@@ -63,6 +72,26 @@ def test_stack_is_judged_from_end_to_end(tmp_path):
     assert [finger.path for finger in worst.stack.fingers] == ["xs_0", "xs_1", "xs_2"]
     assert worst.vds == pytest.approx(0.2495)
     assert worst.overdrive == pytest.approx(0.20)
+    assert 1000 * worst.margin == pytest.approx(-0.5, abs=1e-6)
+
+
+# an extracted chain can be written from its drain end, with fingers turned round
+@pytest.mark.parametrize("netlist, log", [
+    ("stack_backward.spice", "stack_past.txt"),
+    ("stack_flipped.spice", "stack_flipped_past.txt"),
+    ("stack_backward_flipped.spice", "stack_flipped_past.txt"),
+])
+def test_stack_takes_its_source_end_finger(tmp_path, netlist, log):
+    worst = worst_of(tmp_path, log, netlist=netlist)
+    assert sorted(finger.path for finger in worst.stack.fingers) == ["xs_0", "xs_1", "xs_2"]
+    assert worst.vds == pytest.approx(0.2495)
+    assert worst.overdrive == pytest.approx(0.20)
+    assert 1000 * worst.margin == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_resistor_pieces_join_a_stack(tmp_path):
+    worst = worst_of(tmp_path, "stack_past.txt", netlist="extracted.spice")
+    assert [finger.path for finger in worst.stack.fingers] == ["xs_0", "xs_1", "xs_2"]
     assert 1000 * worst.margin == pytest.approx(-0.5, abs=1e-6)
 
 
@@ -105,9 +134,88 @@ def test_printed_figure_and_limiting_device(tmp_path, capsys):
     ("unended.txt", "runs to the end"),
     ("count_differs.txt", "point 0.40 lists 7 devices, point 0.20 8"),
     ("stranger.txt", "m.xdut.xq.msky130_fd_ is in no cell"),
+    ("not_finite.txt", "nan is not finite"),
+    ("unlabelled_point.txt", "a point line without its input voltage"),
+    ("no_vth_row.txt", "have no vth row"),
+    ("listed_twice.txt", "device m.xdut.xn.msky130_fd_ twice at one point"),
+    ("cut_after_first_point.txt", "points 0.20 where the deck sweeps 0.20, 0.40"),
 ])
 def test_broken_log(tmp_path, capsys, case, message):
     assert message in failure(tmp_path, capsys, case)
+
+
+@pytest.mark.parametrize("line, before", [
+    ("Error: no such vector vn#branch", "headroom point 0.20"),
+    ("Warning: singular matrix:  check node s_1", "headroom point 0.20"),
+    ("warning, can't find model nlowvt_model", "headroom point 0.40"),
+    ("ERROR: (internal)  unknown device", "headroom point 0.40"),
+    ("Fatal error: out of memory", "Note: Simulation executed"),
+    ("doAnalyses: iteration limit reached", "No. of Data Rows"),
+    ("op simulation(s) aborted", "No. of Data Rows"),
+])
+def test_simulator_message_outside_tables(tmp_path, capsys, line, before):
+    environ = run_case(tmp_path, "comfortable.txt")
+    log = tmp_path / "run.log"
+    text = log.read_text()
+    assert before in text
+    log.write_text(text.replace(before, f"{line}\n{before}", 1))
+    assert line in environ_failure(capsys, environ)
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("no_loop.sp", "no foreach loop echoes 'headroom point'"),
+    ("sweep_reversed.sp", "points 0.20, 0.40 where the deck sweeps 0.40, 0.20"),
+    ("foreign.sp", "the deck instantiates no cell of the netlist"),
+])
+def test_broken_deck(tmp_path, capsys, deck, message):
+    assert message in failure(tmp_path, capsys, "comfortable.txt", deck=deck)
+
+
+def test_sweep_of_nested_loops():
+    labels = headroom.sweep((CASES / "two_codes.sp").read_text(), "two_codes.sp")
+    assert labels == ["0 0.20", "0 0.40", "3 0.20", "3 0.40"]
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("short_m_card.spice", "transistor card with fewer than four nodes: mn out a vss"),
+    ("short_x_card.spice", "xn: sky130_fd_pr__nfet_01v8_lvt with 3 nodes instead of four"),
+])
+def test_broken_netlist(tmp_path, capsys, netlist, message):
+    assert message in failure(tmp_path, capsys, "comfortable.txt", netlist=netlist)
+
+
+def test_series_ring_without_end():
+    transistors, held = case_circuit("ring.spice")["xdut"]
+    with pytest.raises(headroom.HeadroomError, match="fingers in series with no end: xl_0, xl_1"):
+        headroom.stacks(transistors, held)
+
+
+def test_cut_name_fitting_two_transistors():
+    with pytest.raises(headroom.HeadroomError, match="m.xdut.xcascodeleft_0 fits 2 transistors"):
+        headroom.match_names(["m.xdut.xcascodeleft_0"], case_circuit("long_names.spice"))
+
+
+def test_short_name_is_whole():
+    matched = headroom.match_names(["m.xdut.m10", "m.xdut.m1"], case_circuit("short_names.spice"))
+    assert matched == {"m.xdut.m1": ("xdut", "m1"), "m.xdut.m10": ("xdut", "m10")}
+
+
+def test_missing_netlist(tmp_path, capsys):
+    environ = run_case(tmp_path, "comfortable.txt")
+    (tmp_path / "cells.spice").unlink()
+    assert "cannot read the netlist" in environ_failure(capsys, environ)
+
+
+def test_missing_deck(tmp_path, capsys):
+    environ = run_case(tmp_path, "comfortable.txt")
+    (tmp_path / "run.sp").unlink()
+    assert "cannot read the deck" in environ_failure(capsys, environ)
+
+
+def test_netlist_variable_unset(tmp_path, capsys):
+    environ = run_case(tmp_path, "comfortable.txt")
+    del environ["SIGNOFF_NETLIST"]
+    assert "SIGNOFF_NETLIST is not set" in environ_failure(capsys, environ)
 
 
 def test_only_dummies(tmp_path, capsys):

@@ -3,10 +3,14 @@
 .include cells.spice
 xdut vdd 0 a b c out probe
 vsupply vdd 0 1.2
+va a 0 0.3
 .control
-op
-echo "headroom point 0.20"
-show m : vgs vds vth id
-echo "headroom point end"
+foreach level 0.20 0.40
+  alter va dc = $level
+  op
+  echo "headroom point $level"
+  show m : vgs vds vth id
+  echo "headroom point end"
+end
 .endc
 .end

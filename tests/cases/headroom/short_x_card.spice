@@ -1,0 +1,12 @@
+* The cells of bench headroom_cases
+* probe
+.subckt probe VDD VSS A B C OUT
+XN OUT A VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XP B C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XS_0 S_1 C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XS_1 S_2 C S_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XS_2 F C S_2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XR VSS A E VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XD VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XH OUT VSS OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends probe
