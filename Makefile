@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/rnet16.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_TIMEOUT := 600
-SOURCES := $(shell find punchgrid codes -type f ! -path '*/__pycache__/*')
+SOURCES := $(shell find punchgrid $(wildcard codes) -type f ! -path '*/__pycache__/*')
 
 # post scripts of the benches call python3, which must be the one of the venv
 SIGNOFF_RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)

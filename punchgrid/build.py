@@ -1,9 +1,10 @@
 import argparse
 import pathlib
 
-from .cells import examples, follower
+from .cells import bias, examples, follower
 
 CELLS = {
+    "rnet16_bias": bias.bias,
     "rnet16_follower": follower.follower,
     "matched_pair_example": examples.matched_pair_example,
     "guard_ring_example": examples.guard_ring_example,

@@ -1,170 +1,145 @@
+from ..floorplan import Part, Router, Row, place
 from ..layout import Cell
 from ..magic import Rect
-from ..primitives.guard_ring import guard_ring
-from ..primitives.matched_pair import matched_pair
-from ..primitives.ratio_mirror import ratio_mirror
+from ..primitives.guard_ring import tap_strip
+from ..primitives.matched_pair import LI_HALF, device_row, matched_pair
 from .examples import TEMPLATES
+from .lines import LINES, PITCH
 
 NAME = "rnet16_follower"
-TRUNK_PITCH = 460
+CASCODE_GAP = 1270
+CASCODE_STEP = 2200
 
 
 def primitives():
+    source = dict(kind="pfet_01v8_lvt", w=0.84, l=5, fingers=1, series=4, dummy_l=0.5)
     return {
-        "input": matched_pair(f"{NAME}_input", "nfet_03v3_nvt", 5, 0.9, 8),
-        "chain": matched_pair(f"{NAME}_chain", "pfet_01v8_lvt", 0.84, 5, 1, series=4),
-        "cascode": matched_pair(f"{NAME}_cascode", "pfet_01v8_lvt", 0.75, 0.5, 1),
-        "mirror": matched_pair(f"{NAME}_mirror", "nfet_01v8_lvt", 0.42, 8, 1, series=2),
-        "bias": ratio_mirror(f"{NAME}_bias", "nfet_01v8_lvt", 1, 4, [1, 2, 6]),
+        "pair": matched_pair(f"{NAME}_pair", "nfet_03v3_nvt", 5, 0.9, 6),
+        "source": device_row(f"{NAME}_source", **source),
+        "source_flipped": device_row(f"{NAME}_source_flipped", **source, drain_left=True),
+        "cascode": device_row(f"{NAME}_cascode", "pfet_01v8_lvt", 0.75, 0.5, 1, series=2),
+        "mirror": matched_pair(f"{NAME}_mirror", "nfet_01v8_lvt", 0.42, 8, 1, dummy_l=0.5),
+        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 1, 2, 6, dummy_l=0.5),
+        "ground": tap_strip(f"{NAME}_ground", "substrate", PITCH / 1000),
+        "supply": tap_strip(f"{NAME}_supply", "well", PITCH / 1000),
     }
 
 
-def um(nm):
-    return nm / 1000
+def floorplan(parts):
+    return [
+        Row((Part("ground", parts["ground"]),)),
+        Row((Part("tail", parts["tail"]),), gap=300),
+        Row((Part("mirror", parts["mirror"]),), gap=300),
+        Row((Part("pair", parts["pair"]),), gap=620),
+        Row((Part("source1", parts["source"]),), gap=500),
+        Row((Part("source2", parts["source_flipped"]),), gap=500),
+        Row((Part("supply", parts["supply"]),), gap=300),
+    ]
+
+
+def heights():
+    """Heights of the rows of the follower, which the bias cell shares so that the two abut."""
+    placed, _ = place(Cell(NAME), floorplan(primitives()))
+    return {key: part.y for key, part in placed.items()}
 
 
 def follower():
     parts = primitives()
     cell = Cell(NAME)
+    placed, _ = place(cell, floorplan(parts))
+    pair, tail, mirror = placed["pair"], placed["tail"], placed["mirror"]
+    sources = placed["source1"], placed["source2"]
 
-    # nmos group: bias row under the mirror row
-    bias, mirror = parts["bias"], parts["mirror"]
-    gap_n = 500
-    n_inner = (max(bias.width_nm, mirror.width_nm), bias.height_nm + gap_n + mirror.height_nm)
-    margin_n = 470
-    mirror_y = margin_n + bias.height_nm + gap_n
-    mirror_s = mirror.pins["S"][0].moved(margin_n, mirror_y)
-    bias_s = bias.pins["S"][0].moved(margin_n, margin_n)
-    tie_x = 12000
-    nring = guard_ring(f"{NAME}_nring", "substrate", um(n_inner[0]), um(n_inner[1]), "thin",
-                       pads=[("bottom", 25.0), ("top", um(tie_x)), ("top", um(mirror_s.centre[0])), ("left", um(bias_s.centre[1]))])
-    ring_n = cell.place(nring, "nring", 0, 0)
-    row_bias = cell.place(bias, "bias", margin_n, margin_n)
-    row_mirror = cell.place(mirror, "mirror", margin_n, mirror_y)
-
-    # channel one, then the native island and the cascode well
-    out_y = nring.height_nm + 75 + 140 + 160
-    d1_y = out_y + TRUNK_PITCH
-    island_y = d1_y + 160 + 140 + 160
-    native = parts["input"]
-    tring = guard_ring(f"{NAME}_tring", "substrate", um(native.width_nm), um(native.height_nm), "thick", pads=[("bottom", um(tie_x))])
-    ring_t = cell.place(tring, "tring", 0, island_y)
-    pair = cell.place(native, "input", tring.inner[0], island_y + tring.inner[1])
-
+    # cascodes beside the pair, F2 side on top, in a well that reaches the sources
     cascode = parts["cascode"]
-    gap_c = 1000
-    cring_x = 32000
-    cring = guard_ring(f"{NAME}_cring", "well", um(2 * cascode.width_nm + gap_c), um(cascode.height_nm), "thin", pads=[("top", 4.5)])
-    cring_y = island_y + (tring.height_nm - cring.height_nm) // 2 // 5 * 5
-    ring_c = cell.place(cring, "cring", cring_x, cring_y)
-    cas1 = cell.place(cascode, "cascode1", cring_x + cring.inner[0], cring_y + cring.inner[1])
-    cas2 = cell.place(cascode, "cascode2", cring_x + cring.inner[0] + cascode.width_nm + gap_c, cring_y + cring.inner[1])
+    cascode_x = pair.x + pair.primitive.width_nm + CASCODE_GAP
+    upper_y = pair.y + pair.primitive.height_nm - cascode.height_nm
+    cascodes = (cell.place(cascode, "cascode1", cascode_x, upper_y - CASCODE_STEP),
+                cell.place(cascode, "cascode2", cascode_x, upper_y))
+    well_top = placed["supply"].y + placed["supply"].primitive.height_nm
+    cell.add(Rect("nwell", cascode_x - 400, upper_y - CASCODE_STEP - 400, PITCH, sources[0].y),
+             Rect("nwell", 0, sources[0].y - 300, PITCH, well_top))
 
-    # channel two, then the pmos well with the sources under the vbp diode
-    f2_y = island_y + tring.height_nm + 365
-    f1_y = f2_y + TRUNK_PITCH
-    vbp_y = f1_y + TRUNK_PITCH
-    well_y = vbp_y + 160 + 140
-    chain = parts["chain"]
-    shift, gap_p = 1600, 600
-    p_inner = (chain.width_nm + shift, 2 * chain.height_nm + gap_p)
-    margin_p = 650
-    sources_at = (margin_p, well_y + margin_p)
-    diode_at = (margin_p + shift, well_y + margin_p + chain.height_nm + gap_p)
-    diode_da = chain.pins["DA"][0].moved(*diode_at)
-    sources_s = chain.pins["S"][0].moved(*sources_at)
-    vdd_tie_x = cring_x + 4500
-    pring = guard_ring(f"{NAME}_pring", "well", um(p_inner[0]), um(p_inner[1]), "thin",
-                       pads=[("bottom", um(vdd_tie_x)), ("top", um(diode_da.centre[0])), ("top", um(sources_s.centre[0]))])
-    ring_p = cell.place(pring, "pring", 0, well_y)
-    sources = cell.place(chain, "sources", *sources_at)
-    diode = cell.place(chain, "diode", *diode_at)
+    router = Router(cell)
+    ground, supply = placed["ground"].pin("B"), placed["supply"].pin("B")
+    track = dict(LINES)
+    track.update({"OUT": pair.y + 1400, "D1": pair.y + 2100, "N": pair.y + 4900, "F1": pair.y + 5700,
+                  "VDD": sources[0].y - 200, "F2": sources[1].y - 250, "OUT_HIGH": sources[1].y + 550})
 
-    def drop(x, y0, y1):
-        cell.via1(x, y0)
-        cell.via1(x, y1)
-        cell.add(Rect("m2", x - 160, min(y0, y1), x + 160, max(y0, y1)))
+    # supplies
+    tail_s = tail.pin("S")
+    router.riser("VSS", tail_s.centre[0], tail_s.centre[1], to_y=ground.centre[1])
+    mirror_s = mirror.pin("S")
+    router.riser("VSS", mirror_s.centre[0], mirror_s.centre[1], to_y=ground.centre[1])
+    upper_s = sources[1].pin("S")
+    cell.add(Rect("m1", upper_s.x0, upper_s.y0, upper_s.x1, supply.y1))
+    lower_s = sources[0].pin("S")
+    router.riser("VDD", lower_s.centre[0], lower_s.centre[1], track["VDD"])
+    router.riser("VDD", PITCH // 3, supply.centre[1], track["VDD"])
 
-    def trunk(y, x0, x1):
-        cell.add(Rect("m1", min(x0, x1) - 160, y - 160, max(x0, x1) + 160, y + 160))
+    # tail to the pair's common source, through a pad on its top bar
+    tail_d, pair_s = tail.pin("DA"), pair.pin("S")
+    t_x = tail_d.x0 + 1200
+    cell.add(Rect("mcon", t_x - LI_HALF, pair_s.centre[1] - LI_HALF, t_x + LI_HALF, pair_s.centre[1] + LI_HALF))
+    router.riser("T", t_x, tail_d.centre[1], to_y=pair_s.centre[1])
 
-    def link(first, second):
-        """Metal 1 over the box that holds two pins, where nothing else lies in between."""
-        cell.add(Rect("m1", min(first.x0, second.x0), min(first.y0, second.y0), max(first.x1, second.x1), max(first.y1, second.y1)))
+    # bias lines
+    tail_g = tail.pin("GA", 1)
+    router.riser("IREFF", tail_g.centre[0], tail_g.centre[1], track["IREFF"])
+    for gate in [source.pin("GA") for source in sources] + [placed.pin("GA", 1) for placed in cascodes]:
+        router.riser("VBP", gate.centre[0], gate.centre[1], track["VBP"])
 
-    # supplies to the rings
-    cell.add(Rect("m1", mirror_s.x0, mirror_s.y0, mirror_s.x1, ring_n.pin("B", 2).y1))
-    left_pad = ring_n.pin("B", 3)
-    cell.add(Rect("m1", left_pad.x0, bias_s.y0, bias_s.x1, bias_s.y1))
-    drop(tie_x, ring_n.pin("B", 1).centre[1], ring_t.pin("B").centre[1])
-    cell.add(Rect("m1", diode_da.x0, diode_da.y0, diode_da.x1, ring_p.pin("B", 1).y1))
-    drop(sources_s.centre[0], sources_s.centre[1], ring_p.pin("B", 2).centre[1])
-    drop(vdd_tie_x, ring_c.pin("B").centre[1], ring_p.pin("B", 0).centre[1])
+    # mirror, its diode side on D1
+    mirror_ga, mirror_gb, mirror_da = mirror.pin("GA"), mirror.pin("GB"), mirror.pin("DA")
+    cell.add(Rect("m1", mirror_gb.x0, mirror_gb.y0, mirror_ga.x1, mirror_ga.y1),
+             Rect("m1", mirror_ga.x0, mirror_da.y1 - 180, mirror_da.x1, mirror_da.y1))
+    router.riser("D1", mirror_da.centre[0], mirror_da.centre[1], track["D1"])
+    lower_d = cascodes[0].pin("DA")
+    router.riser("D1", lower_d.centre[0], lower_d.centre[1], track["D1"])
 
-    # tail
-    native_s = pair.pin("S", 1)
-    tail_x = native_s.centre[0]
-    drop(tail_x, native_s.centre[1], row_bias.pin("D2").centre[1])
+    # output: mirror, feedback gate, and the upper cascode through a second track
+    mirror_db = mirror.pin("DB")
+    router.riser("OUT", mirror_db.centre[0], mirror_db.centre[1], track["OUT"])
+    feedback = pair.pin("GB")
+    router.riser("OUT", feedback.centre[0], feedback.centre[1], track["OUT"])
+    upper_d = cascodes[1].pin("DA")
+    router.riser("OUT", upper_d.centre[0], upper_d.centre[1], track["OUT_HIGH"])
+    router.bridge("OUT", PITCH // 2 + 1000, track["OUT"], track["OUT_HIGH"])
 
-    # vbp: gates of the pmos rows, the diode's drain, the cascode gates and the nmos sink
-    link(sources.pin("GB"), sources.pin("GA"))
-    link(sources.pin("GA"), diode.pin("GB"))
-    link(diode.pin("GB"), diode.pin("GA"))
-    diode_db, diode_gb = diode.pin("DB"), diode.pin("GB", 1)
-    cell.add(Rect("m1", diode_db.x0, diode_db.y0, diode_gb.x1, diode_gb.y1))
-    sink = row_bias.pin("D1")
-    vbp_xs = [sources.pin("GB").centre[0], sink.centre[0]]
-    drop(vbp_xs[0], sources.pin("GB").centre[1], vbp_y)
-    drop(sink.centre[0], sink.centre[1], vbp_y)
-    for placed in (cas1, cas2):
-        link(placed.pin("GB"), placed.pin("GA"))
-        gate = placed.pin("GA")
-        drop(gate.centre[0], gate.centre[1], vbp_y)
-        vbp_xs.append(gate.centre[0])
-    trunk(vbp_y, min(vbp_xs), max(vbp_xs))
+    # input
+    gate = pair.pin("GA", 1)
+    router.riser("N", gate.centre[0], gate.centre[1], track["N"])
 
     # fold nodes
-    f1_x = sources.pin("DA").centre[0]
-    drop(f1_x, pair.pin("DA").centre[1], sources.pin("DA").centre[1])
-    cell.via1(f1_x, f1_y)
-    cascode_f1 = cas1.pin("DA")
-    drop(cascode_f1.centre[0], cascode_f1.centre[1], f1_y)
-    trunk(f1_y, f1_x, cascode_f1.centre[0])
+    pair_da, pair_db = pair.pin("DA"), pair.pin("DB")
+    router.riser("F1", pair_da.x1 - 600, pair_da.centre[1], track["F1"])
+    router.riser("F2", PITCH // 2, pair_db.centre[1], track["F2"])
+    for net, source, placed_cascode in (("F1", sources[0], cascodes[0]), ("F2", sources[1], cascodes[1])):
+        drain = source.pin("DA")
+        router.riser(net, drain.centre[0], drain.centre[1], track[net])
+        strip = placed_cascode.pin("S")
+        router.riser(net, strip.centre[0], strip.centre[1], track[net])
 
-    f2_x = 18000
-    drop(f2_x, pair.pin("DB").centre[1], f2_y)
-    sources_f2 = sources.pin("DB")
-    drop(sources_f2.centre[0], sources_f2.centre[1], f2_y)
-    cascode_f2 = cas2.pin("DA")
-    drop(cascode_f2.centre[0], cascode_f2.centre[1], f2_y)
-    trunk(f2_y, f2_x, sources_f2.centre[0])
-
-    # mirror input and output
-    link(row_mirror.pin("GB"), row_mirror.pin("GA"))
-    mirror_ga, mirror_da = row_mirror.pin("GA"), row_mirror.pin("DA")
-    cell.add(Rect("m1", mirror_ga.x0, mirror_da.y1 - 180, mirror_da.x1, mirror_da.y1))
-    cascode_d1 = cas1.pin("DB")
-    drop(mirror_da.centre[0], mirror_da.centre[1], d1_y)
-    drop(cascode_d1.centre[0], cascode_d1.centre[1], d1_y)
-    trunk(d1_y, mirror_da.centre[0], cascode_d1.centre[0])
-
-    feedback = pair.pin("GB")
-    mirror_out = row_mirror.pin("DB")
-    cascode_out = cas2.pin("DB")
-    drop(feedback.centre[0], feedback.centre[1], out_y)
-    drop(mirror_out.centre[0], mirror_out.centre[1], out_y)
-    drop(cascode_out.centre[0], cascode_out.centre[1], out_y)
-    out_trunk = Rect("m1", feedback.centre[0] - 160, out_y - 160, mirror_out.centre[0] + 160, out_y + 160)
-    cell.add(out_trunk)
+    # tracks across their risers, the bias lines across the cell
+    spans = {}
+    for net, rect in router.shapes["m2"]:
+        low, high = spans.get(net, (rect.x0, rect.x1))
+        spans[net] = (min(low, rect.x0), max(high, rect.x1))
+    for name, y in track.items():
+        net = name.removesuffix("_HIGH")
+        if name in LINES:
+            router.track(net, y, 0, PITCH)
+        else:
+            router.track(net, y, *spans[net])
+    router.check()
 
     # ports on metal of the top cell
-    for name, rect in (("VDD", ring_p.pin("B", 1)), ("VSS", ring_n.pin("B", 0)), ("N", pair.pin("GA")),
-                       ("OUT", out_trunk), ("IREF", row_bias.pin("D0"))):
-        if rect is not out_trunk:
-            cell.add(rect)
-        cell.port(name, rect)
+    for name, pad in (("VDD", supply), ("VSS", ground)):
+        cell.add(pad)
+        cell.port(name, pad)
+    for name in ("N", "OUT", "IREFF", "VBP"):
+        cell.port(name, [shape for net, shape in router.shapes["m3"] if net == name][-1])
 
-    spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(
-        parts={key: part.name for key, part in parts.items()}, rings=[nring.name, tring.name, cring.name, pring.name])
-    netlist = "".join(part.spice for part in parts.values()) + "".join(ring.spice for ring in (nring, tring, cring, pring)) + spice
+    spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(parts={key: part.name for key, part in parts.items()})
+    netlist = "".join(part.spice for part in parts.values()) + spice
     return cell, netlist

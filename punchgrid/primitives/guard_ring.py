@@ -13,6 +13,7 @@ TAPS = {
 }
 CLEARANCE_UM = {"thin": 0.3, "thick": 0.4}
 WELL_SURROUND = 180
+STRIP_END = 120
 
 
 def guard_ring(name=None, kind=None, width=None, height=None, oxide="thin", clearance=None, pads=None, kit=devices.KIT):
@@ -89,3 +90,37 @@ def positive(value, parameter):
     if result <= 0:
         raise devices.ParameterError(f"{parameter}: {value!r} is not a positive length")
     return result
+
+
+def tap_strip(name=None, kind=None, length=None, oxide="thin", kit=devices.KIT):
+    """A straight row of taps under a metal-1 rail, for a row of devices that shares its well or substrate."""
+    devices.kit(kit)
+    if not name or not str(name).isidentifier():
+        raise devices.ParameterError(f"name: {name!r} is not a cell name")
+    if (kind, oxide) not in TAPS:
+        raise devices.ParameterError(f"kind: a {kind!r} strip on {oxide!r} oxide is drawn by no kit rule here")
+    length_nm = devices.on_grid(positive(length, "length"), "length")
+    diffusion, contact, surround = TAPS[kind, oxide]
+    band = CONTACT + 2 * surround
+    well = WELL_SURROUND if kind == "well" else 0
+    rail = 2 * PAD_HALF
+    height = max(band, rail) + 2 * well
+    middle = height // 2
+    rects = []
+    if well:
+        rects.append(Rect("nwell", 0, 0, length_nm, height))
+    x0, x1 = well, length_nm - well
+    inset = max(surround, STRIP_END)
+    rects += [Rect(diffusion, x0, middle - band // 2, x1, middle + band - band // 2),
+              Rect(contact, x0 + inset, middle - CONTACT // 2, x1 - inset, middle + CONTACT - CONTACT // 2),
+              Rect("li", x0, middle - LI_HALF, x1, middle + LI_HALF),
+              Rect("mcon", x0 + 60, middle - LI_HALF, x1 - 60, middle + LI_HALF)]
+    pad = Rect("m1", x0, middle - PAD_HALF, x1, middle + PAD_HALF)
+    rects.append(pad)
+
+    script = Script()
+    script.start(name)
+    script.rects(rects)
+    script.add(f"save {name}")
+    spice = TEMPLATES.get_template("guard_ring.spice.j2").render(name=name, kind=kind, oxide=oxide)
+    return Primitive(name, ["B"], spice, script.text(), length_nm, height, {"B": [pad]})

@@ -34,6 +34,7 @@ class Finger:
     source: str
     x: int
     top: bool
+    length: int = 0
 
 
 @dataclasses.dataclass
@@ -75,9 +76,9 @@ def legs_of(pattern, fingers, centre_fingers):
     raise devices.ParameterError(f"pattern: {pattern!r} is not one of {', '.join(PATTERNS)}")
 
 
-def boundaries(legs):
+def boundaries(legs, order=("S", "D")):
     """Net of every strip between legs: a strip between two legs of different devices must be the common source."""
-    for first in ("S", "D"):
+    for first in order:
         nets, state = [], first
         for index in range(len(legs) + 1):
             if state == "D":
@@ -94,9 +95,10 @@ def boundaries(legs):
 
 
 def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="interdigitated", series=1,
-                 centre_fingers=None, kit=devices.KIT):
+                 centre_fingers=None, dummy_l=None, kit=devices.KIT):
     devices.kit(kit)
     device, w_nm, l_nm = sizes(name, kind, w, l)
+    dummy_nm = dummy_length(device, l_nm, dummy_l)
     fingers = devices.count(fingers, "fingers")
     series = devices.count(series, "series")
     if pattern == "centre":
@@ -108,7 +110,31 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     letters = sorted(set(legs))
     top = {"A": True, "B": pattern == "centre", "C": False}
     ports = ["D" + letter for letter in letters] + ["G" + letter for letter in letters] + ["S", "B"]
-    return row(name, device, w_nm, l_nm, legs, series, top, {letter: "G" + letter for letter in letters}, ports)
+    return row(name, device, w_nm, l_nm, legs, series, top, {letter: "G" + letter for letter in letters}, ports,
+               dummy_nm=dummy_nm)
+
+
+def device_row(name=None, kind=None, w=None, l=None, fingers=None, series=1, diode=False, dummy_l=None, drain_left=False,
+               kit=devices.KIT):
+    """One device of parallel fingers on one diffusion, each finger a chain of series fingers."""
+    devices.kit(kit)
+    device, w_nm, l_nm = sizes(name, kind, w, l)
+    dummy_nm = dummy_length(device, l_nm, dummy_l)
+    fingers = devices.count(fingers, "fingers")
+    series = devices.count(series, "series")
+    ports = ["DA", "S", "B"] if diode else ["DA", "GA", "S", "B"]
+    return row(name, device, w_nm, l_nm, ["A"] * fingers, series, {"A": True}, {"A": "DA" if diode else "GA"}, ports,
+               diodes={"A"} if diode else (), dummy_nm=dummy_nm, order=("D", "S") if drain_left else ("S", "D"))
+
+
+def dummy_length(device, l_nm, dummy_l):
+    """End dummies of a long-channel row may be shorter than its fingers, because they only complete its edges."""
+    if dummy_l is None:
+        return l_nm
+    dummy_nm = devices.length(device, dummy_l)
+    if dummy_nm > l_nm:
+        raise devices.ParameterError(f"dummy_l: {dummy_l} um is longer than the fingers ({l_nm / 1000} um)")
+    return dummy_nm
 
 
 def sizes(name, kind, w, l):
@@ -118,11 +144,12 @@ def sizes(name, kind, w, l):
     return device, devices.width(device, w), devices.length(device, l)
 
 
-def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), template="matched_pair.spice.j2"):
+def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), template="matched_pair.spice.j2", dummy_nm=None,
+        order=("S", "D")):
     """One diffusion of fingers along x, with a dummy at each end and the nets brought out on bars."""
-    nets = boundaries(legs)
+    nets = boundaries(legs, order)
     letters = sorted(set(legs))
-    pitch = l_nm + 2 * GATE_TO_CONTACT
+    dummy_nm = l_nm if dummy_nm is None else dummy_nm
 
     # fingers along x, dummies at both ends
     chain = []
@@ -130,15 +157,18 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
     for index, letter in enumerate(legs):
         nodes = [nets[index]] + [f"{letter}{index}_{step}" for step in range(1, series)] + [nets[index + 1]]
         for step in range(series):
-            chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], gates[letter], nodes[step + 1], strip, top[letter]))
+            chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], gates[letter], nodes[step + 1], strip,
+                                top[letter], l_nm))
             strip += 1
-    left = Finger("DUMMY0", "dummy", nets[0], gates[legs[0]], nets[0], 0, top[legs[0]])
-    right = Finger("DUMMY1", "dummy", nets[-1], gates[legs[-1]], nets[-1], strip, top[legs[-1]])
+    left = Finger("DUMMY0", "dummy", nets[0], gates[legs[0]], nets[0], 0, top[legs[0]], dummy_nm)
+    right = Finger("DUMMY1", "dummy", nets[-1], gates[legs[-1]], nets[-1], strip, top[legs[-1]], dummy_nm)
     chain = [left] + chain + [right]
     strips = len(chain) + 1
 
     # strips and nets
-    strip_x = [END + index * pitch for index in range(strips)]
+    strip_x = [END]
+    for finger in chain:
+        strip_x.append(strip_x[-1] + finger.length + 2 * GATE_TO_CONTACT)
     strip_net = [nets[0]] + [finger.drain for finger in chain[1:-1]] + [nets[-1], nets[-1]]
     drains = {"D" + letter: letter for letter in letters}
     strips_of = {net: [index for index in range(1, strips - 1) if strip_net[index] == net] for net in ["S", *drains]}
@@ -191,7 +221,7 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
         spans = []
         for net in dict.fromkeys(gates[letter] for letter in letters if top[letter] == side):
             members = [index for index, finger in enumerate(chain) if finger.gate == net]
-            spans.append([finger_x(members[0]), finger_x(members[-1]) + l_nm, net])
+            spans.append([finger_x(members[0]), finger_x(members[-1]) + chain[members[-1]].length, net])
         spans.sort()
         if spans:
             spans[0][0], spans[-1][1] = 0, width
@@ -244,7 +274,7 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
     script = Script()
     script.start(name)
     for index, finger in enumerate(chain):
-        params = {"w": microns(w_nm), "l": microns(l_nm), "nf": 1, "guard": 0, "topc": int(finger.top),
+        params = {"w": microns(w_nm), "l": microns(finger.length), "nf": 1, "guard": 0, "topc": int(finger.top),
                   "botc": int(not finger.top), "viagate": 0, "viasrc": 100, "viadrn": 100}
         script.finger(device.name, params, device.gate_layer, finger_x(index), -floor)
     script.gather()
@@ -252,5 +282,5 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
     script.add(f"save {name}")
 
     spice = TEMPLATES.get_template(template).render(
-        name=name, ports=ports, fingers=chain, model=device.model, w=microns(w_nm), l=microns(l_nm))
+        name=name, ports=ports, fingers=chain, model=device.model, w=microns(w_nm), microns=microns)
     return Primitive(name, ports, spice, script.text(), width, ceiling - floor, pins, chain)

@@ -1,5 +1,5 @@
 .subckt {{ name }} {{ ports | join(" ") }}
 {% for finger in fingers %}
-X{{ finger.name }} {{ finger.drain }} {{ finger.gate }} {{ finger.source }} B {{ model }} w={{ w }} l={{ l }}
+X{{ finger.name }} {{ finger.drain }} {{ finger.gate }} {{ finger.source }} B {{ model }} w={{ w }} l={{ microns(finger.length) }}
 {% endfor %}
 .ends {{ name }}
