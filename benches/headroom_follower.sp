@@ -1,13 +1,15 @@
-rnet16_follower tracking and headroom, input swept from 0.20 to 0.40 V
+rnet16_follower on rnet16_bias, tracking and headroom, input swept from 0.20 to 0.40 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/rnet16_bias.spice
 .include build/spice/rnet16_follower.spice
 .param vdd=1.2
-.param iref=5n
+.param ireff=80n
 
-xdut vdd 0 n out iref rnet16_follower
+xbias vdd 0 ireff vbp rnet16_bias
+xdut vdd 0 n out ireff vbp rnet16_follower
 vsupply vdd 0 {vdd}
 vn n 0 0.3
-ireference vdd iref {iref}
+ireference vdd ireff {ireff}
 cload out 0 1p
 
 .control

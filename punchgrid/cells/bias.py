@@ -12,8 +12,7 @@ NAME = "rnet16_bias"
 
 
 def primitives():
-    # half of the IREFF diode and the VBP sink in each of two rows, to keep the cell near the node's pitch
-    mirror = ratio_mirror(f"{NAME}_nmos", "nfet_01v8_lvt", 1, 2, [8, 2], dummy_l=0.5)
+    mirror = ratio_mirror(f"{NAME}_nmos", "nfet_01v8_lvt", 2, 2, [8, 2], dummy_l=0.5)
     diode = device_row(f"{NAME}_vbp", "pfet_01v8_lvt", 0.84, 5, 1, series=4, diode=True, dummy_l=0.5)
     width = max(mirror.width_nm, diode.width_nm)
     return {
@@ -30,9 +29,8 @@ def floorplan(parts):
     diode = parts["diode"].height_nm
     return [
         Row((Part("ground", parts["ground"]),)),
-        Row((Part("nmos1", parts["nmos"]),), gap=rows["tail"] - parts["ground"].height_nm),
-        Row((Part("nmos2", parts["nmos"]),), gap=300),
-        Row((Part("diode", parts["diode"]),), gap=rows["source1"] - rows["tail"] - 2 * nmos - 300),
+        Row((Part("nmos", parts["nmos"]),), gap=rows["tail"] - parts["ground"].height_nm),
+        Row((Part("diode", parts["diode"]),), gap=rows["source1"] - rows["tail"] - nmos),
         Row((Part("supply", parts["supply"]),), gap=rows["supply"] - rows["source1"] - diode),
     ]
 
@@ -42,18 +40,17 @@ def bias():
     cell = Cell(NAME)
     placed, _ = place(cell, floorplan(parts))
     width = parts["ground"].width_nm
-    rows, diode = (placed["nmos1"], placed["nmos2"]), placed["diode"]
+    nmos, diode = placed["nmos"], placed["diode"]
     ground, supply = placed["ground"].pin("B"), placed["supply"].pin("B")
     cell.add(Rect("nwell", 0, diode.y - 300, width, placed["supply"].y + parts["supply"].height_nm))
 
     router = Router(cell)
-    for row in rows:
-        source = row.pin("S")
-        router.riser("VSS", source.centre[0], source.centre[1], to_y=ground.centre[1])
-        reference = row.pin("D0", 1)
-        router.riser("IREFF", reference.centre[0], reference.centre[1], LINES["IREFF"])
-        sink = row.pin("D1")
-        router.riser("VBP", sink.centre[0], sink.centre[1], LINES["VBP"])
+    source = nmos.pin("S")
+    router.riser("VSS", source.centre[0], source.centre[1], to_y=ground.centre[1])
+    reference = nmos.pin("D0", 1)
+    router.riser("IREFF", reference.centre[0], reference.centre[1], LINES["IREFF"])
+    sink = nmos.pin("D1")
+    router.riser("VBP", sink.centre[0], sink.centre[1], LINES["VBP"])
     gate = diode.pin("DA")
     router.riser("VBP", gate.centre[0], gate.centre[1], LINES["VBP"])
     strip = diode.pin("S")

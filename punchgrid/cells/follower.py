@@ -7,32 +7,39 @@ from .examples import TEMPLATES
 from .lines import LINES, PITCH
 
 NAME = "rnet16_follower"
-CASCODE_GAP = 1270
-CASCODE_STEP = 2200
+COLUMN_GAP = 800
+CASCODE_GAP = 300
+CASCODE_SHIFT = 1000
 
 
 def primitives():
     source = dict(kind="pfet_01v8_lvt", w=0.84, l=5, fingers=1, series=4, dummy_l=0.5)
+    mirror = dict(kind="nfet_01v8_lvt", w=0.42, l=8, fingers=1, dummy_l=0.5)
     return {
         "pair": matched_pair(f"{NAME}_pair", "nfet_03v3_nvt", 5, 0.9, 6),
         "source": device_row(f"{NAME}_source", **source),
         "source_flipped": device_row(f"{NAME}_source_flipped", **source, drain_left=True),
         "cascode": device_row(f"{NAME}_cascode", "pfet_01v8_lvt", 0.75, 0.5, 1, series=2),
-        "mirror": matched_pair(f"{NAME}_mirror", "nfet_01v8_lvt", 0.42, 8, 1, dummy_l=0.5),
-        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 1, 2, 6, dummy_l=0.5),
+        "mirror_diode": device_row(f"{NAME}_mirror_diode", **mirror, diode=True),
+        "mirror_out": device_row(f"{NAME}_mirror_out", **mirror),
+        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 2, 2, 3, dummy_l=0.5),
         "ground": tap_strip(f"{NAME}_ground", "substrate", PITCH / 1000),
         "supply": tap_strip(f"{NAME}_supply", "well", PITCH / 1000),
     }
 
 
 def floorplan(parts):
+    """The pair with the tail and mirror in a column beside it, then the sources with a cascode at each row's end."""
+    column = parts["pair"].width_nm + COLUMN_GAP
     return [
         Row((Part("ground", parts["ground"]),)),
-        Row((Part("tail", parts["tail"]),), gap=300),
-        Row((Part("mirror", parts["mirror"]),), gap=300),
-        Row((Part("pair", parts["pair"]),), gap=620),
-        Row((Part("source1", parts["source"]),), gap=500),
-        Row((Part("source2", parts["source_flipped"]),), gap=500),
+        Row((Part("pair", parts["pair"]), Part("tail", parts["tail"], gap=COLUMN_GAP)), gap=300),
+        Row((Part("mirror_out", parts["mirror_out"]),), gap=300 - parts["pair"].height_nm + parts["tail"].height_nm,
+            indent=column),
+        Row((Part("mirror_diode", parts["mirror_diode"]),), gap=300, indent=column),
+        Row((Part("source1", parts["source"]), Part("cascode1", parts["cascode"], gap=CASCODE_GAP)), gap=780),
+        Row((Part("source2", parts["source_flipped"]),
+             Part("cascode2", parts["cascode"], gap=CASCODE_GAP + CASCODE_SHIFT)), gap=500),
         Row((Part("supply", parts["supply"]),), gap=300),
     ]
 
@@ -46,65 +53,54 @@ def heights():
 def follower():
     parts = primitives()
     cell = Cell(NAME)
-    placed, _ = place(cell, floorplan(parts))
-    pair, tail, mirror = placed["pair"], placed["tail"], placed["mirror"]
+    placed, top = place(cell, floorplan(parts))
+    pair, tail = placed["pair"], placed["tail"]
+    mirror_out, mirror_diode = placed["mirror_out"], placed["mirror_diode"]
     sources = placed["source1"], placed["source2"]
-
-    # cascodes beside the pair, F2 side on top, in a well that reaches the sources
-    cascode = parts["cascode"]
-    cascode_x = pair.x + pair.primitive.width_nm + CASCODE_GAP
-    upper_y = pair.y + pair.primitive.height_nm - cascode.height_nm
-    cascodes = (cell.place(cascode, "cascode1", cascode_x, upper_y - CASCODE_STEP),
-                cell.place(cascode, "cascode2", cascode_x, upper_y))
-    well_top = placed["supply"].y + placed["supply"].primitive.height_nm
-    cell.add(Rect("nwell", cascode_x - 400, upper_y - CASCODE_STEP - 400, PITCH, sources[0].y),
-             Rect("nwell", 0, sources[0].y - 300, PITCH, well_top))
+    cascodes = placed["cascode1"], placed["cascode2"]
+    ground, supply = placed["ground"].pin("B"), placed["supply"].pin("B")
+    cell.add(Rect("nwell", 0, sources[0].y - 300, PITCH, top))
 
     router = Router(cell)
-    ground, supply = placed["ground"].pin("B"), placed["supply"].pin("B")
     track = dict(LINES)
-    track.update({"OUT": pair.y + 1400, "D1": pair.y + 2100, "N": pair.y + 4900, "F1": pair.y + 5700,
-                  "VDD": sources[0].y - 200, "F2": sources[1].y - 250, "OUT_HIGH": sources[1].y + 550})
+    track.update({"T": pair.y + 4180, "N": pair.y + 4930, "OUT": pair.y + 6380, "D1": sources[0].y - 275,
+                  "VDD": sources[0].y - 275, "F1": sources[0].y + 1325, "F2": sources[1].y - 250})
 
     # supplies
     tail_s = tail.pin("S")
     router.riser("VSS", tail_s.centre[0], tail_s.centre[1], to_y=ground.centre[1])
-    mirror_s = mirror.pin("S")
-    router.riser("VSS", mirror_s.centre[0], mirror_s.centre[1], to_y=ground.centre[1])
+    for row in (mirror_out, mirror_diode):
+        strip = row.pin("S")
+        router.riser("VSS", strip.centre[0], strip.centre[1], to_y=ground.centre[1])
     upper_s = sources[1].pin("S")
     cell.add(Rect("m1", upper_s.x0, upper_s.y0, upper_s.x1, supply.y1))
     lower_s = sources[0].pin("S")
     router.riser("VDD", lower_s.centre[0], lower_s.centre[1], track["VDD"])
-    router.riser("VDD", PITCH // 3, supply.centre[1], track["VDD"])
+    router.riser("VDD", PITCH // 4, supply.centre[1], track["VDD"])
 
     # tail to the pair's common source, through a pad on its top bar
-    tail_d, pair_s = tail.pin("DA"), pair.pin("S")
-    t_x = tail_d.x0 + 1200
-    cell.add(Rect("mcon", t_x - LI_HALF, pair_s.centre[1] - LI_HALF, t_x + LI_HALF, pair_s.centre[1] + LI_HALF))
-    router.riser("T", t_x, tail_d.centre[1], to_y=pair_s.centre[1])
+    tail_d, pair_s = tail.pin("DA"), pair.pin("S", 1)
+    s_x = pair_s.x0 - 600
+    cell.add(Rect("mcon", s_x - LI_HALF, pair_s.centre[1] - LI_HALF, s_x + LI_HALF, pair_s.centre[1] + LI_HALF))
+    router.riser("T", s_x, pair_s.centre[1], track["T"])
+    router.riser("T", tail_d.x0 + 800, tail_d.centre[1], track["T"])
 
     # bias lines
     tail_g = tail.pin("GA", 1)
     router.riser("IREFF", tail_g.centre[0], tail_g.centre[1], track["IREFF"])
-    for gate in [source.pin("GA") for source in sources] + [placed.pin("GA", 1) for placed in cascodes]:
+    for gate in (sources[0].pin("GA"), sources[1].pin("GA"), cascodes[0].pin("GA"), cascodes[1].pin("GA", 1)):
         router.riser("VBP", gate.centre[0], gate.centre[1], track["VBP"])
 
-    # mirror, its diode side on D1
-    mirror_ga, mirror_gb, mirror_da = mirror.pin("GA"), mirror.pin("GB"), mirror.pin("DA")
-    cell.add(Rect("m1", mirror_gb.x0, mirror_gb.y0, mirror_ga.x1, mirror_ga.y1),
-             Rect("m1", mirror_ga.x0, mirror_da.y1 - 180, mirror_da.x1, mirror_da.y1))
-    router.riser("D1", mirror_da.centre[0], mirror_da.centre[1], track["D1"])
-    lower_d = cascodes[0].pin("DA")
-    router.riser("D1", lower_d.centre[0], lower_d.centre[1], track["D1"])
+    # mirror, its gates on the diode
+    gate, diode = mirror_out.pin("GA"), mirror_diode.pin("DA")
+    cell.add(Rect("m1", gate.x0, gate.y0, diode.x1, diode.y1))
+    router.riser("D1", diode.centre[0], diode.centre[1], track["D1"])
+    drain = cascodes[0].pin("DA")
+    router.riser("D1", drain.centre[0], drain.centre[1], track["D1"])
 
-    # output: mirror, feedback gate, and the upper cascode through a second track
-    mirror_db = mirror.pin("DB")
-    router.riser("OUT", mirror_db.centre[0], mirror_db.centre[1], track["OUT"])
-    feedback = pair.pin("GB")
-    router.riser("OUT", feedback.centre[0], feedback.centre[1], track["OUT"])
-    upper_d = cascodes[1].pin("DA")
-    router.riser("OUT", upper_d.centre[0], upper_d.centre[1], track["OUT_HIGH"])
-    router.bridge("OUT", PITCH // 2 + 1000, track["OUT"], track["OUT_HIGH"])
+    # output: mirror, feedback gate and the F2 cascode
+    for pin in (mirror_out.pin("DA"), pair.pin("GB"), cascodes[1].pin("DA")):
+        router.riser("OUT", pin.centre[0], pin.centre[1], track["OUT"])
 
     # input
     gate = pair.pin("GA", 1)
@@ -113,24 +109,18 @@ def follower():
     # fold nodes
     pair_da, pair_db = pair.pin("DA"), pair.pin("DB")
     router.riser("F1", pair_da.x1 - 600, pair_da.centre[1], track["F1"])
-    router.riser("F2", PITCH // 2, pair_db.centre[1], track["F2"])
-    for net, source, placed_cascode in (("F1", sources[0], cascodes[0]), ("F2", sources[1], cascodes[1])):
-        drain = source.pin("DA")
-        router.riser(net, drain.centre[0], drain.centre[1], track[net])
-        strip = placed_cascode.pin("S")
-        router.riser(net, strip.centre[0], strip.centre[1], track[net])
+    router.riser("F2", pair_db.x1 - 1800, pair_db.centre[1], track["F2"])
+    for net, source, cascode in (("F1", sources[0], cascodes[0]), ("F2", sources[1], cascodes[1])):
+        for pin in (source.pin("DA"), cascode.pin("S")):
+            router.riser(net, pin.centre[0], pin.centre[1], track[net])
 
     # tracks across their risers, the bias lines across the cell
     spans = {}
     for net, rect in router.shapes["m2"]:
         low, high = spans.get(net, (rect.x0, rect.x1))
         spans[net] = (min(low, rect.x0), max(high, rect.x1))
-    for name, y in track.items():
-        net = name.removesuffix("_HIGH")
-        if name in LINES:
-            router.track(net, y, 0, PITCH)
-        else:
-            router.track(net, y, *spans[net])
+    for net, y in track.items():
+        router.track(net, y, 0, PITCH) if net in LINES else router.track(net, y, *spans[net])
     router.check()
 
     # ports on metal of the top cell

@@ -1,6 +1,5 @@
 .subckt rnet16_bias VDD VSS IREFF VBP
-Xnmos1 IREFF VBP VSS VSS {{ parts.nmos }}
-Xnmos2 IREFF VBP VSS VSS {{ parts.nmos }}
+Xnmos IREFF VBP VSS VSS {{ parts.nmos }}
 Xdiode VBP VDD VDD {{ parts.diode }}
 Xground VSS {{ parts.ground }}
 Xsupply VDD {{ parts.supply }}

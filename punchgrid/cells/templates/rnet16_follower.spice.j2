@@ -4,7 +4,8 @@ Xsource1 F1 VBP VDD VDD {{ parts.source }}
 Xsource2 F2 VBP VDD VDD {{ parts.source_flipped }}
 Xcascode1 D1 VBP F1 VDD {{ parts.cascode }}
 Xcascode2 OUT VBP F2 VDD {{ parts.cascode }}
-Xmirror D1 OUT D1 D1 VSS VSS {{ parts.mirror }}
+Xmirror_diode D1 VSS VSS {{ parts.mirror_diode }}
+Xmirror_out OUT D1 VSS VSS {{ parts.mirror_out }}
 Xtail T IREFF VSS VSS {{ parts.tail }}
 Xground VSS {{ parts.ground }}
 Xsupply VDD {{ parts.supply }}
