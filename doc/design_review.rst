@@ -1,14 +1,14 @@
 Design review
 =============
 
-The first release of rnet16 contains the follower rnet16_follower and three layout primitives, matched_pair, ratio_mirror and guard_ring, with their example cells matched_pair_example, ratio_mirror_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and its cascode bias is generated inside the cell. Sign-off runs two benches of the follower. The headroom bench headroom_follower sweeps the follower input N from 0.20 to 0.40 V at the five corners and reports the worst abs(OUT - N) and the smallest VDS margin of every pair, source, cascode and mirror device. Its figures are judged by the rows follower_tracking and follower_margin of signoff/rnet16.toml, and by follower_margin_ff_low_supply, which holds the margin at ff, 85 °C and 1.14 V. The mismatch bench offset_follower takes OUT - N at 0.30 V over 30 samples at tt, for the stretch row follower_offset.
+The first release of rnet16 contains the follower rnet16_follower, the bias cell rnet16_bias and three layout primitives, matched_pair, ratio_mirror and guard_ring, with their example cells matched_pair_example, ratio_mirror_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and its tail, source and cascode gates are lines from the diodes in rnet16_bias. Sign-off runs four benches of the follower, each with one bias cell feeding one follower. The headroom bench headroom_follower sweeps the follower input N from 0.20 to 0.40 V at the five corners and reports the worst abs(OUT - N) and the smallest VDS margin of every device. Its figures are judged by the rows follower_tracking and follower_margin of signoff/rnet16.toml, and by follower_margin_ff_low_supply, which holds the margin at ff, 85 °C and 1.14 V. The mismatch bench offset_follower takes OUT - N at 0.30 V over 30 samples at tt, for the row follower_offset_budget and the stretch row follower_offset. The fold bench fold_follower and the step bench step_follower hold the fold current and the overshoot.
 
 The input stage, the resistor half with its bias circuit, the bias mirrors, the ROM, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
 
 Findings
 --------
 
-The table below takes every finding of the *Design review of the rnet16 plan*, with its failing case, the fix that the plan carries and the test or run that covers the fix. The figures of the failing cases come from the short schematic-level ngspice runs of that review. No figure is quoted here from a run of this project.
+The table below takes every finding of the *Design review of the rnet16 plan*, both rounds, with its failing case, the fix that the plan carries and the test or run that covers the fix. The figures of the failing cases come from the short schematic-level ngspice runs of that review. No figure is quoted here from a run of this project.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +80,54 @@ The table below takes every finding of the *Design review of the rnet16 plan*, w
      - Moderate
      - The area is budgeted from drawn footprints, the natives of a node share one thick-oxide island and one ring, and the first node layout settles the budget.
      - Not built yet. The node cell rnet16_node will be covered by the row node_area and the stretch row node_area_stretch.
+   * - 11
+     - Follower over the whole node's area
+     - The first drawn follower covered 1342.8 µm² with 190 µm² of gate (14 %), and about 290 µm² of it was its own VBP diode and reference mirror.
+     - Serious
+     - Every diode in rnet16_bias, long devices folded into rows near the node pitch, no ring around a single group, and an area row for each part.
+     - Row follower_area (rnet16_follower.area_um2 at most 300 µm²) in the sign-off run, missed at 416.45 µm² after three recorded attempts and listed in signoff/pending. The bias cell rnet16_bias holds the follower's diodes and passes DRC, LVS and extraction. The other parts' area rows and node_area are not built yet.
+   * - 12
+     - PMOS-input five-transistor OTA as the way out
+     - pfet_01v8_lvt VSG at 25 nA spans 0.113 to 0.646 V over the corners, so the + input device's VSD fails at fs_hot for every input from 0.20 to 0.40 V.
+     - Serious
+     - Rejected. The native folded cascode stays for both amplifiers.
+     - The follower stays a native folded cascode, with the rows follower_tracking and follower_margin met at all five corners and follower_margin_ff_low_supply. The input stage is not built yet.
+   * - 13
+     - PMOS code legs cannot be switched off
+     - An off pfet_01v8_lvt of 0.42/4 µm leaks 648 pA at fs_hot, and with 24 PMOS tail legs off the G ratio fell to 7.7.
+     - Serious
+     - Every code switch is an nfet_01v8_lvt in series with an NMOS leg, and the PMOS fold sources follow the code through their gate voltage.
+     - Not built yet. The input stage's code_sweep bench and its headroom at fs_hot at the smallest code will cover it. The follower has no code.
+   * - 14
+     - Fold current collapses under leg mismatch
+     - With unit legs in weak inversion 1 of 20 mismatched nodes at tt and 4 at sf_cold had no fold current left, so their G was zero.
+     - Serious
+     - Tail legs and fold-source legs of a node in one interleaved group, with a fold fraction of at least four sigma of their ratio at sf_cold, or a loop that holds the fold.
+     - For the follower, bench fold_follower with the rows follower_fold (every corner) and follower_fold_mismatch (30 samples at tt and sf_cold). The input stage is not built yet.
+   * - 15
+     - Global cascode line against the code range
+     - A cascode gate that suits the smallest code left the largest code's fold source in its knee at fs_hot, and the fold fell by about 42 %.
+     - Moderate
+     - The input stage's cascode gate follows the code from the node's own copy branch.
+     - Not built yet. The input stage's fold bench at fs_hot at the largest code will cover it. The follower has one fixed bias, and its cascodes share the VBP line of its sources.
+   * - 16
+     - Current budget added up wrongly
+     - The resistor half with a symmetric OTA draws about 200 nA, and the bias cell's share is at least 15.3 nA.
+     - Minor
+     - Budget restated at about 460 nA per node.
+     - The follower's share is in doc/rnet16.rst (49.7 nA at tt with its part of the bias cell, from the sign-off run's headroom bench). The supply bench and the row node_current are not built yet.
+   * - 17
+     - IREFG unit, leg weights and bit order not stated
+     - 64 nA divided 32:1 gives 2 nA against a smallest tail of 1.2 nA, and the plan gave no weights.
+     - Minor
+     - IREFG 40 nA, unit 1.25 nA, binary legs of 2, 4, 8 and 16 units with bit 0 the smallest.
+     - The datasheet's pin table states IREFG at 40 nA and its unit of 1.25 nA. The bias mirrors and the code_sweep bench are not built yet.
+   * - 18
+     - Offset row passed on a lucky draw
+     - The follower's stretch row of 2.5 mV was met with 2.31 mV on 30 fixed samples, while 100 samples with another seed gave 2.70 mV and the hand calculation 2.56 mV.
+     - Minor
+     - The follower's binding budget is 3.3 mV, and each offset figure is quoted with the hand calculation and a larger draw.
+     - Row follower_offset_budget (3.3 mV, 30 samples at tt) in the sign-off run, and doc/rnet16.rst (section Offset) with the 30-sample figure, a 100-sample draw with seed 7001 and the Pelgrom hand estimate side by side. The stretch row follower_offset is missed and listed in signoff/pending.
 
 Cases from the second review
 ----------------------------

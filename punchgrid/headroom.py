@@ -46,6 +46,7 @@ class Reading:
     vgs: float
     vds: float
     vth: float
+    id: float | None = None
 
 
 @dataclass(frozen=True)
@@ -237,7 +238,7 @@ def parse_number(text, where):
     return value
 
 
-def read_points(text, log):
+def read_points(text, log, quantities=QUANTITIES):
     """Operating points of the log as [(label, {device name: Reading})], in the order run."""
     lines = text.splitlines()
     points = []
@@ -253,7 +254,7 @@ def read_points(text, log):
         if not label:
             raise HeadroomError(f"{log}:{index}: a point line without its input voltage")
         readings = {}
-        index = read_table(lines, index, log, readings)
+        index = read_table(lines, index, log, readings, quantities)
         if not readings:
             raise HeadroomError(f"{log}: the table at point {label} is empty")
         points.append((label, readings))
@@ -262,7 +263,7 @@ def read_points(text, log):
     return points
 
 
-def read_table(lines, index, log, readings):
+def read_table(lines, index, log, readings, quantities):
     names = None
     rows = {}
     while True:
@@ -276,7 +277,7 @@ def read_table(lines, index, log, readings):
             continue
         if line.strip() == END_MARK or words[0] == "device":
             if names is not None:
-                store_block(names, rows, readings, where)
+                store_block(names, rows, readings, where, quantities)
             if line.strip() == END_MARK:
                 return index
             names, rows = words[1:], {}
@@ -290,14 +291,15 @@ def read_table(lines, index, log, readings):
             raise HeadroomError(f"{where}: unparsed line in a device table: {line.strip()}")
 
 
-def store_block(names, rows, readings, where):
-    missing = [quantity for quantity in QUANTITIES if quantity not in rows]
+def store_block(names, rows, readings, where, quantities):
+    missing = [quantity for quantity in quantities if quantity not in rows]
     if missing:
         raise HeadroomError(f"{where}: the devices {names[0]} ... have no {', '.join(missing)} row")
     for column, name in enumerate(names):
         if name in readings:
             raise HeadroomError(f"{where}: device {name} twice at one point")
-        readings[name] = Reading(*(rows[quantity][column] for quantity in QUANTITIES))
+        current = rows["id"][column] if "id" in rows else None
+        readings[name] = Reading(*(rows[quantity][column] for quantity in QUANTITIES), current)
 
 
 def sweep(deck_text, deck):
@@ -390,7 +392,7 @@ def normalised(reading, kind):
     # ngspice prints a pfet's vgs, vds and vth with nfet signs, so a negative threshold means that
     # the table gives the pfet in its own polarity and every sign is turned
     if kind == "p" and reading.vth < 0:
-        return Reading(-reading.vgs, -reading.vds, -reading.vth)
+        return Reading(-reading.vgs, -reading.vds, -reading.vth, None if reading.id is None else -reading.id)
     return reading
 
 

@@ -1,0 +1,27 @@
+rnet16_follower on rnet16_bias, fold current of both sides, input swept from 0.20 to 0.40 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/rnet16_bias.spice
+.include build/spice/rnet16_follower.spice
+.param vdd=1.2
+.param ireff=80n
+
+xbias vdd 0 ireff vbp rnet16_bias
+xdut vdd 0 n out ireff vbp rnet16_follower
+vsupply vdd 0 {vdd}
+vn n 0 0.3
+ireference vdd ireff {ireff}
+cload out 0 1p
+
+.control
+set num_threads=1
+
+* the fold script reads these tables with the headroom script's reader
+foreach level 0.20 0.22 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40
+  alter vn dc = $level
+  op
+  echo "headroom point $level"
+  show m : vgs vds vth id
+  echo "headroom point end"
+end
+.endc
+.end

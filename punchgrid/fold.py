@@ -1,0 +1,116 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from punchgrid import headroom
+from punchgrid.headroom import HeadroomError
+
+QUANTITIES = headroom.QUANTITIES + ("id",)
+
+
+@dataclass(frozen=True)
+class Fold:
+    side: tuple
+    point: str
+    current: float
+
+
+def parse_sides(texts):
+    sides = []
+    for text in texts:
+        nets = tuple(text.lower().split(":"))
+        if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+            raise HeadroomError(f"side {text} is not two different nets written FROM:TO")
+        if nets in sides:
+            raise HeadroomError(f"side {text} is named twice")
+        sides.append(nets)
+    return sides
+
+
+def parse_nominal(text):
+    nominal = headroom.parse_number(text, "--nominal-na")
+    if nominal <= 0:
+        raise HeadroomError(f"--nominal-na: {text} is not a positive current")
+    return nominal
+
+
+def find_stack(circuit, side):
+    found = []
+    for instance, (transistors, held) in circuit.items():
+        active = [transistor for transistor in transistors if transistor.drain != transistor.source]
+        found += [(instance, stack) for stack in headroom.stacks(active, held) if set(stack.ends) == set(side)]
+    if not found:
+        raise HeadroomError(f"no stack of transistors joins {side[0]} and {side[1]}")
+    if len(found) > 1:
+        raise HeadroomError(f"{len(found)} stacks join {side[0]} and {side[1]}")
+    return found[0]
+
+
+def stack_current(stack, readings, side, label):
+    """Current from the first net of the side to the second, taken at the finger on the first net."""
+    values = [headroom.normalised(readings[finger.path], finger.kind) for finger in stack.fingers]
+    across = sum(value.vds if forward else -value.vds for value, forward in zip(values, stack.forward))
+    value = values[0] if stack.ends[0] == side[0] else values[-1]
+    name = f"{side[0]} to {side[1]} at point {label}"
+    if value.id < 0:
+        raise HeadroomError(f"negative drain current {value.id:g} A in the stack {name}")
+
+    # ngspice prints the channel current without its direction, so the direction follows from the
+    # voltage across the stack in nfet signs: when positive, a pfet stack conducts from its start
+    # to its end and an nfet stack from its end to its start
+    from_start = (across >= 0) == (stack.fingers[0].kind == "p")
+    if from_start != (stack.ends[0] == side[0]):
+        raise HeadroomError(f"the current of the stack {name} flows from {side[1]} to {side[0]}")
+    return value.id
+
+
+def run(environ, sides, nominal):
+    folder = environ.get("SIGNOFF_DIR")
+    netlist = environ.get("SIGNOFF_NETLIST")
+    if not folder:
+        raise HeadroomError("SIGNOFF_DIR is not set")
+    if not netlist:
+        raise HeadroomError("SIGNOFF_NETLIST is not set")
+    log = Path(folder) / "run.log"
+    log_text = headroom.read_text(log, "simulator log")
+    headroom.thermal_voltage(environ, log_text, log)
+    deck = Path(folder) / "run.sp"
+    deck_text = headroom.read_text(deck, "deck")
+    points = headroom.read_points(log_text, log, QUANTITIES)
+    headroom.check_sweep(points, headroom.sweep(deck_text, deck), log)
+    circuit = headroom.read_circuit(deck_text, headroom.read_text(netlist, "netlist"))
+    resolved = headroom.by_instance(points, circuit)
+
+    folds = []
+    for side in sides:
+        instance, stack = find_stack(circuit, side)
+        for label, readings in resolved[instance]:
+            headroom.check_polarity(stack.fingers, readings, label)
+            current = stack_current(stack, readings, side, label)
+            folds.append(Fold(side, label, 1e9 * current))
+    least = min(folds, key=lambda fold: fold.current)
+    return least, len(points)
+
+
+def main(arguments=None, environ=None):
+    parser = argparse.ArgumentParser(prog="python3 -m punchgrid.fold")
+    parser.add_argument("sides", nargs="+", metavar="FROM:TO")
+    parser.add_argument("--nominal-na", required=True)
+    options = parser.parse_args(arguments)
+    try:
+        sides = parse_sides(options.sides)
+        nominal = parse_nominal(options.nominal_na)
+        least, points = run(os.environ if environ is None else environ, sides, nominal)
+    except HeadroomError as error:
+        print(f"fold: {error}", file=sys.stderr)
+        return 1
+    print(f"fold_min_pct = {100 * least.current / nominal:.2f}")
+    print(f"least fold {least.side[0]} to {least.side[1]} at input {least.point} V: {least.current:.3f} nA "
+          f"against {nominal:g} nA, worst of {len(sides)} sides and {points} points")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
