@@ -86,7 +86,7 @@ follower_tracking and follower_margin hold at every crossing. The smallest margi
 Margin at ff, 85 °C and 1.14 V
 ------------------------------
 
-The first sizing of the cascodes, two fingers of 1/0.35 µm in series, failed this crossing. Its ff_low_supply run, on the follower as it stood before commit c6560d6, gave a margin of -36.48 mV. At N = 0.40 V both pair devices were short of 4 U_T, because the cascodes ran so deep in weak inversion that the fold nodes fell about 0.42 V below the supply, while the tail follows N. The cascodes were then resized to two fingers of 0.75/0.5 µm in series, which need a larger VSG and so raise the fold nodes. The redrawn follower keeps that size. It was chosen from a sweep of cascode sizes on the schematic whose deck was not kept, so no figure of that sweep is given here.
+The first sizing of the cascodes, two fingers of 1/0.35 µm in series, failed this crossing. Its ff_low_supply run, on the first release before its cascodes were resized, gave a margin of -36.48 mV. At N = 0.40 V both pair devices were short of 4 U_T, because the cascodes ran so deep in weak inversion that the fold nodes fell about 0.42 V below the supply, while the tail follows N. The cascodes were then resized to two fingers of 0.75/0.5 µm in series, which need a larger VSG and so raise the fold nodes. The redrawn follower keeps that size. It was chosen from a sweep of cascode sizes on the schematic whose deck was not kept, so no figure of that sweep is given here.
 
 The ff_low_supply run above gives the redrawn follower a margin of 58.18 mV at this crossing. Its operating point at N = 0.40 V (the device table after "headroom point 0.40" in run.log) gives the N-side pair device VGS = -226.7 mV and VDS = 181.6 mV, so T is at 0.627 V and F1 at 0.808 V, and the fold node sits 0.332 V below the supply. The feedback device has VDS = 183.0 mV. Both pair devices are in weak inversion against the 123.5 mV that they need. The crossing is kept as the row follower_margin_ff_low_supply, so CI fails any later change that takes this margin below zero again.
 

@@ -3,7 +3,7 @@ rnet16
 
 rnet16 is a one-dimensional resistive smoothing network of 16 nodes on sky130A, supplied from 1.2 V. Every node drives its input S onto the node net N through a transconductance stage of conductance G, joins its two neighbours through transistor resistors R, and buffers N to its output through a unity-gain follower. Each output is a local average of the inputs over a characteristic length of L = 1/sqrt(R·G) nodes (*Design and Test of an Optically Configurable Resistive Network*, section 1.2.2). A 4-bit code per node, held in a contact-programmed ROM, switches the legs of the node's bias mirrors and so sets G node by node.
 
-The first release contains the follower rnet16_follower. The other cells of the node and the network are not built yet.
+The first release contains the follower rnet16_follower and the bias cell rnet16_bias, which so far holds the follower's bias. The other cells of the node and the network are not built yet.
 
 Pins
 ----
@@ -29,7 +29,10 @@ Pins
      - reference current of the horizontal resistors, 100 nA, copied 1:1 into every node
    * - IREFG
      - input
-     - reference current of the transconductance stages, 64 nA, divided 32:1 into the unit leg of every node
+     - reference current of the transconductance stages, 40 nA, divided 32:1 into a unit of 1.25 nA in every node
+   * - IREFF
+     - input
+     - reference current of the followers, 80 nA, which sets the follower bias of every node
    * - PRE_N
      - input
      - ROM precharge, active low
@@ -40,15 +43,12 @@ Pins
      - input
      - calibration mode with every horizontal resistor turned off (L = 0)
 
-Both reference currents are supplied from outside the block. The testbenches drive them with ideal current sources, which belong to the testbench. The code held in the ROM is undefined until the first read cycle.
+The reference currents are supplied from outside the block, and each enters one diode in rnet16_bias. The testbenches drive them with ideal current sources, which belong to the testbench. The code held in the ROM is undefined until the first read cycle.
 
 Specification
 -------------
 
-Every row must hold on the extracted netlist at every corner, and the row follower_margin_ff_low_supply at the ff_hot corner with the supply at 1.14 V. The rows down to rom_pattern come from the locked limits file signoff/rnet16.limits.toml, and the four follower rows are the project's own, in signoff/rnet16.toml. Stretch rows are measured and printed, but gate nothing. The figures of the met rows come from two runs on the extracted netlist:
-
-- the headroom run, ``signoff sim signoff/rnet16.toml headroom_follower -j 2``, at all five corners and at ff_hot with 1.14 V
-- the offset run, ``signoff sim signoff/rnet16.toml offset_follower -j 2``, with 30 mismatch samples at tt and the seeds 1 to 30
+Every row must hold on the extracted netlist at every corner, and the row follower_margin_ff_low_supply at the ff_hot corner with the supply at 1.14 V. The rows down to rom_pattern come from the locked limits file signoff/rnet16.limits.toml, and the follower rows are the project's own, in signoff/rnet16.toml. Stretch rows are measured and printed, but gate nothing. The figures of the follower rows come from ``signoff run signoff/rnet16.toml`` on the extracted netlists of rnet16_bias and rnet16_follower (the sign-off run below), with 30 mismatch samples at tt and the seeds 1 to 30 where a row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - rnet16_node.area_um2
      - at most 900 µm²
      - bounding box of the node cell
-     - open, because rnet16_node has no layout yet. The follower alone takes 1342.8 µm².
+     - open, because rnet16_node has no layout yet. The follower alone takes 416.45 µm².
    * - node_area_stretch (stretch)
      - rnet16_node.area_um2
      - at most 500 µm²
@@ -113,22 +113,47 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - headroom_follower.out_minus_in_mv
      - at most 5 mV
      - worst abs(OUT − N) of the follower for N from 0.20 to 0.40 V, 1 pF on OUT
-     - met, 0.736 mV worst at fs_hot (headroom run)
+     - met, 1.002 mV worst at fs_hot
    * - follower_margin
      - headroom_follower.min_margin_mv
      - at least 0 mV
-     - smallest VDS margin of any pair, source, cascode or mirror device of the follower over the same sweep
-     - met, 49.27 mV worst at ss_cold (headroom run)
+     - smallest VDS margin of any device of the follower and the bias cell over the same sweep
+     - met, 48.60 mV worst at ss_cold
    * - follower_margin_ff_low_supply
      - headroom_follower.min_margin_mv
      - at least 0 mV
      - the same margin at ff, 85 °C and 1.14 V (the ff_hot corner with vdd = 1.14)
-     - met, 51.16 mV (headroom run)
+     - met, 58.18 mV
+   * - follower_offset_budget
+     - offset_follower.offset_mv
+     - sigma at most 3.3 mV
+     - OUT − N of the follower on the bias cell at N = 0.30 V, 30 mismatch samples at tt
+     - met, sigma 3.22 mV
    * - follower_offset (stretch)
      - offset_follower.offset_mv
      - sigma at most 2.5 mV
-     - OUT − N of the follower at N = 0.30 V, 30 mismatch samples at tt
-     - met, sigma 2.31 mV (offset run)
+     - the same
+     - missed, sigma 3.22 mV
+   * - follower_area
+     - rnet16_follower.area_um2
+     - at most 300 µm²
+     - bounding box of the follower cell
+     - missed, 416.45 µm² (section Layout)
+   * - follower_fold
+     - fold_follower.fold_min_pct
+     - at least 25 %
+     - least current in the F1 and F2 cascodes over its nominal 5 nA, N from 0.20 to 0.40 V
+     - met, 71.00 % worst at sf_cold
+   * - follower_fold_mismatch
+     - fold_follower.fold_min_pct
+     - at least 25 % in every sample
+     - the same in 30 mismatch samples at tt and at sf_cold
+     - met, 35.15 % worst (sf_cold, sample 18)
+   * - follower_overshoot
+     - step_follower.overshoot_pct
+     - at most 10 %
+     - overshoot of OUT for a 50 mV step on N from 0.20, 0.30 and 0.35 V, 1 pF on OUT
+     - met, 3.32 % worst at ss_cold
 
 The VDS margin of a device is its VDS minus what it needs, which is 4 U_T below threshold, and the larger of 4 U_T and the overdrive plus 50 mV above threshold. Fingers in series are judged as one stack from end to end, with the overdrive of the finger at the source end. The headroom bench evaluates the margin at 11 input voltages from 0.20 to 0.40 V.
 
@@ -172,104 +197,95 @@ Corners
 
 The kit's sf corner has the fast NMOS and the slow PMOS. The specified ranges are a supply of 1.2 V ± 5 % and a temperature from -40 to 85 °C. The combinations that the five corners leave out are run outside CI and kept in *Corner crossings of rnet16*. One of them, ff at 85 °C and 1.14 V, is also the row follower_margin_ff_low_supply, so CI runs it with every headroom run.
 
+Bias cell rnet16_bias
+---------------------
+
+rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. This release holds the follower's two lines. The IREFR and IREFG diodes will be added with the resistor half and the input stage.
+
+IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Two more units on the same gate sink 20 nA from a PMOS diode of pfet_01v8_lvt 0.84/20 µm (four fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries 20 nA, and its tail is three units, 30 nA. The cell's devices are drawn at the size their function needs. A mismatch between a follower's legs and these diodes changes the follower's currents by a few percent, but it is common to both sides of its pair and so never enters its offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground, on metal-1 rails at the cell's top and bottom edges
+   * - IREFF
+     - input
+     - 80 nA into the diode, at 0.330 V at tt, and the line to the followers' tails
+   * - VBP
+     - output
+     - gate line of the followers' current sources and cascodes, at 0.579 V below VDD at tt
+
+At tt the diode carries 80.00 nA and the VBP branch 21.84 nA (the sign-off run's headroom bench at N = 0.30 V). The VBP branch exceeds its nominal 20 nA by 9 %, because the sink's units sit at VDS = 0.62 V against the diode's 0.33 V. The cell is 25.67 µm wide and 14.02 µm tall, 359.86 µm², and passes DRC, LVS and extraction in the sign-off run. Its rails and lines lie at the follower's heights, so that the two cells abut.
+
 Follower rnet16_follower
 ------------------------
 
 Circuit
 ~~~~~~~
 
-The follower is a folded-cascode amplifier with a native NMOS input pair in unity-gain connection. The pair's tail T is fed from the bias mirror, and its drains F1 and F2 are the fold nodes. Each fold node is held by a PMOS current source, and a PMOS cascode carries the difference current down to the NMOS mirror. The mirror's diode side is D1, and its output is OUT, which is also the gate of the feedback pair device. The current sources, the VBP diode and the cascodes share the gate net VBP. IREF feeds a ratio mirror of 1/4 µm units with one unit as the reference diode, two units as the VBP sink and six as the tail. The sources are 4 fingers in series against the diode's 8 and so carry twice the diode current.
-
-Each fold node sits one cascode VSG above VBP, so the VSD of a current source is its own VSG less that of its cascode (0.577 − 0.295 = 0.282 V at tt). The cascodes are two fingers of 0.75/0.5 µm in series. At tt their VSG is 0.295 V, which leaves the finger at the fold node in weak inversion, 127 mV below its threshold of 0.423 V. Their VSG follows the corner, from 0.07 V at ff_hot with N = 0.40 V to 0.54 V at ss_cold with N = 0.20 V. A current source in strong inversion needs its overdrive plus 50 mV, so its margin is its threshold less the cascode's VSG less 50 mV. The cascode's VSG therefore divides the headroom between the current sources and the pair. A larger VSG raises the fold nodes and the VDS of the pair, and it takes the same amount from the current sources, which limit the margin at all five corners.
-
-The table gives the devices at tt with N = 0.30 V. Currents, VGS − Vth and regions come from an ngspice operating point of the extracted netlist at tt, with the header, netlist and start-up file that the headroom run writes for tt and the headroom bench's sources. VGS − Vth is that of the finger at the source end of a stack, with the PMOS values in their own polarity.
+The follower is a folded-cascode amplifier with a native NMOS input pair in unity-gain connection from N to OUT. The pair's tail T is a leg on the IREFF line, and its drains F1 and F2 are the fold nodes. Each fold node is held by a PMOS current source on the VBP line, and a PMOS cascode carries the difference current down to the NMOS mirror. The mirror's diode side is D1 and its output is OUT, which is also the gate of the feedback pair device. The cascodes share the gate line VBP with the sources, so each fold node sits one cascode VSG above VBP, and the VSD of a source is its own VSG less that of its cascode. The circuit is that of the first release. The diodes and the reference mirror have moved to rnet16_bias, and the pair, the sources and the mirror are smaller (section Offset).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 11 9 9 12 11 10
+   :widths: 22 16 11 9 9 12 11
 
    * - Device
      - Model
      - Finger W/L (µm)
      - Fingers
      - In series
-     - Current (nA)
+     - Current at tt (nA)
      - VGS − Vth (mV)
-     - Region
    * - input pair, N side
      - nfet_03v3_nvt
      - 5/0.9
-     - 8
+     - 6
      - 1
-     - 15.4
-     - -275
-     - weak
+     - 15.52
+     - weak, VGS −0.154 V
    * - input pair, OUT side
      - nfet_03v3_nvt
      - 5/0.9
-     - 8
+     - 6
      - 1
-     - 15.5
-     - -275
-     - weak
+     - 15.68
+     - weak, VGS −0.154 V
    * - current sources, each
      - pfet_01v8_lvt
      - 0.84/5
      - 1
      - 4
-     - 21.3
-     - 167
-     - strong
-   * - VBP diode
-     - pfet_01v8_lvt
-     - 0.84/5
-     - 1
-     - 8
-     - 10.7
-     - 167
-     - strong
-   * - cascodes, F1 and F2 side
+     - 21.67
+     - 169 (finger at VDD)
+   * - cascodes, each
      - pfet_01v8_lvt
      - 0.75/0.5
      - 1
      - 2
-     - 5.9 and 5.8
-     - -127 and -131
-     - weak
+     - 6.14 and 5.99
+     - −126 and −130 (finger at the fold node)
    * - mirror, D1 and OUT side
      - nfet_01v8_lvt
      - 0.42/8
      - 1
-     - 2
-     - 5.9 and 5.8
-     - 3
-     - moderate
-   * - reference diode
-     - nfet_01v8_lvt
-     - 1/4
      - 1
-     - 1
-     - 5.0
-     - -98
-     - weak
-   * - VBP sink
-     - nfet_01v8_lvt
-     - 1/4
-     - 2
-     - 1
-     - 10.7
-     - -98
-     - weak
+     - 6.14 and 5.99
+     - −24
    * - tail
      - nfet_01v8_lvt
-     - 1/4
-     - 6
+     - 2/2
+     - 3
      - 1
-     - 30.9
-     - -98
-     - weak
+     - 31.19
+     - −134
 
-The node voltages at this point are T = 0.462 V, F1 = 0.918 V, F2 = 0.915 V, VBP = 0.623 V, D1 = 0.448 V and OUT = 0.3003 V.
+The currents and voltages are those of the sign-off run's headroom bench at tt with N = 0.30 V, on the extracted netlists, as the device table of its run.log gives them. Every row of devices has a dummy at each end. The dummies of the long-channel rows (sources, mirror and tail) are 0.5 µm long, because they only complete the edges of their row.
 
 Cell pins
 ~~~~~~~~~
@@ -283,24 +299,27 @@ Cell pins
      - Function
    * - VDD
      - supply
-     - 1.2 V
+     - 1.2 V, metal-1 rail at the top edge over the n-well tap
    * - VSS
      - supply
-     - ground, also the substrate and the pair's bulk
+     - ground, also the substrate and the pair's bulk, metal-1 rail at the bottom edge
    * - N
      - input
      - node voltage, 0.20 to 0.40 V
    * - OUT
      - output
      - follows N, loaded by 1 pF in the benches
-   * - IREF
+   * - IREFF
      - input
-     - bias reference, 5 nA flowing into the cell through the reference diode (IREF at 0.347 V at tt)
+     - tail gate line from rnet16_bias
+   * - VBP
+     - input
+     - source and cascode gate line from rnet16_bias
 
 Figures
 ~~~~~~~
 
-All figures are from the extracted netlist. The tracking error, the margin, the limiting device and the supply current come from the headroom run, whose post script names the limiting device in the log post.log of each corner. The supply current is the current of the supply source, which also feeds the reference current. The table gives its largest value over the input sweep, over which it changes by at most 0.02 nA.
+Every figure below is from the sign-off run on the extracted netlists, with one rnet16_bias feeding one rnet16_follower and 80 nA into IREFF. The limiting device is the one that the headroom bench's post script names in the post.log of each corner. The supply current is the current of the supply source, which feeds the 80 nA reference, the bias cell's VBP branch and the follower, and the table gives its largest value over the input sweep, over which it changes by at most 0.03 nA.
 
 .. list-table::
    :header-rows: 1
@@ -312,44 +331,98 @@ All figures are from the extracted netlist. The tracking error, the margin, the 
      - Limiting device
      - Supply current (nA)
    * - tt
-     - 0.547
-     - 62.11
-     - current source on F1 (4 in series, F1 to VDD) at N = 0.20 V, VSD 279.2 mV, 167.1 mV above threshold, needs 217.1 mV
-     - 58.41
+     - 0.813
+     - 60.37
+     - current source on F1 (4 in series, VDD to F1) at N = 0.20 V, VSD 279.0 mV, 168.7 mV above threshold, needs 218.7 mV
+     - 145.20
    * - ss_cold
-     - 0.571
-     - 49.27
-     - current source on F1 at N = 0.20 V, VSD 225.6 mV, needs 176.4 mV
-     - 53.66
+     - 0.899
+     - 48.60
+     - current source on F1 at N = 0.20 V, VSD 224.9 mV, needs 176.2 mV
+     - 138.44
    * - ff_hot
-     - 0.509
-     - 71.38
-     - current source on F1 at N = 0.20 V, VSD 326.4 mV, needs 255.1 mV
-     - 61.78
+     - 0.684
+     - 69.31
+     - current source on F1 at N = 0.20 V, VSD 327.1 mV, needs 257.8 mV
+     - 149.87
    * - sf_cold
-     - 0.414
-     - 60.07
-     - current source on F1 at N = 0.20 V, VSD 223.3 mV, needs 163.3 mV
-     - 53.56
+     - 0.622
+     - 60.03
+     - current source on F1 at N = 0.20 V, VSD 223.3 mV, needs 163.2 mV
+     - 138.39
    * - fs_hot
-     - 0.736
-     - 59.39
-     - current source on F1 at N = 0.20 V, VSD 331.3 mV, needs 271.9 mV
-     - 60.50
+     - 1.002
+     - 57.72
+     - current source on F1 at N = 0.20 V, VSD 331.8 mV, needs 274.1 mV
+     - 147.90
    * - ff_hot at 1.14 V
-     - 0.533
-     - 51.16
-     - pair device on the N side (T to F1) at N = 0.40 V, VDS 174.6 mV, in weak inversion, needs 123.5 mV
-     - 60.47
+     - 0.681
+     - 58.18
+     - pair device on the N side (T to F1) at N = 0.40 V, VDS 181.6 mV, in weak inversion, needs 123.5 mV
+     - 147.99
 
-The offset run gave OUT − N from -3.96 to +5.29 mV over the 30 samples, with a mean of 0.45 mV and a sigma of 2.31 mV. Without mismatch, OUT − N at 0.30 V is 0.32 mV at tt (operating point above).
+**Supply current.** At tt the branches are the 80.00 nA reference, the 21.84 nA VBP branch and two sources of 21.67 nA, 145.18 nA in all, against 145.20 nA in the supply source. The follower itself draws 43.3 nA. In the block the bias cell serves 16 followers, so a node's share is 43.3 + (80.0 + 21.8)/16 = 49.7 nA at tt, under the follower's 60 nA of the node current in *rnet16 architecture* (section Budgets). At ff_hot, the largest corner, the same sum gives 149.87 − 101.8 + 101.8/16, about 54 nA.
 
-The supply current stays below 60 nA, the follower's share of the node current in *rnet16 architecture* (section Budgets), at tt, ss_cold and sf_cold. It is 61.8 nA at ff_hot and 60.5 nA at fs_hot, and these figures include the 5 nA reference.
+**Fold current.** The fold current of a side is its source current less its pair current, which is the current of its cascode. Its nominal value follows from the bias cell's ratios: a source copies the VBP diode's 20 nA, and the tail's three units carry 30 nA, so each side folds 20 − 30/2 = 5 nA. At tt with N = 0.30 V the sign-off run's headroom bench gives 6.14 and 5.99 nA. The difference is accounted for by the same operating point, because the VBP sink carries 21.84 nA at its larger VDS, a source 21.67 nA and the tail 31.19 nA, and 21.67 − 31.19/2 = 6.07 nA. The fold bench fold_follower reports the least cascode current over both sides and 11 inputs as a share of 5 nA. With mismatch it fell to 35.15 % (1.76 nA) in one of the 30 samples at sf_cold, and to 79.25 % at tt.
 
-Hand calculations
-~~~~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 30 14 14
 
-**Offset.** OUT − N is the threshold difference of the pair plus the threshold differences of the current sources and of the mirror, each referred to the input by its transconductance over that of the pair. For the threshold sigma of one device, sigma_VT = A/sqrt(W·L) is taken with the drawn W and L of the whole stack and the kit's coefficients A. The transconductance of a pair side is the sum of its fingers' gm in the tt operating point. Those of a source stack and a mirror stack come from a step of ±0.5 mV on all gates of an isolated copy of the stack, with every terminal held at its voltage in the same operating point. The source value is the mean of the F1 and the F2 stack (211.57 and 211.65 nS), and the mirror value the mean of the output and the diode side (124.63 and 126.28 nS).
+   * - Corner
+     - Fold least (%)
+     - Where
+     - Overshoot (%)
+     - Settling (µs)
+   * - tt
+     - 113.42
+     - F2 side at N = 0.40 V, 5.67 nA
+     - 0
+     - 7.38
+   * - ss_cold
+     - 85.37
+     - F2 side at N = 0.40 V
+     - 3.32
+     - 8.92
+   * - ff_hot
+     - 132.46
+     - F1 side at N = 0.40 V
+     - 0
+     - 8.99
+   * - sf_cold
+     - 71.00
+     - F2 side at N = 0.40 V
+     - 3.19
+     - 10.20
+   * - fs_hot
+     - 131.44
+     - F2 side at N = 0.40 V
+     - 0
+     - 9.37
+
+**Step response.** The step bench step_follower applies a 50 mV step on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT and reports the worst overshoot over its final value and the worst time from the step until OUT stays within 1 mV of its final value. The follower settles as a single pole of C_load over the pair's gm. A schematic run at tt (``signoff sim signoff/rnet16.toml step_follower --corner tt --schematic --samples 0``, with the pair's gm printed for that run) gave a time constant of 2.03 µs from the tail of the step from 0.30 V, a straight-line fit of ln(final − OUT) between 5 and 0.5 mV from the final value. One pair side's six fingers gave 0.530 µS at 0.30 V, and 1 pF/0.530 µS = 1.89 µs, 7 % below the fitted value. Settling to 1 mV from a 50 mV step takes ln(50) = 3.9 time constants, 7.4 to 7.9 µs, against 6.7 to 7.4 µs in the sign-off run at tt. No limit is given for the settling time, so it is printed as a figure only.
+
+Offset
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Sigma of OUT − N (mV)
+     - Run
+   * - 30 mismatch samples at tt, seeds 1 to 30
+     - 3.22
+     - sign-off run, row follower_offset_budget
+   * - 100 mismatch samples at tt, seed 7001
+     - 2.90
+     - ``signoff sim signoff/rnet16.toml offset_follower --samples 100 --seed 7001 -j 3 --out build/signoff/draw7001``
+   * - Pelgrom hand estimate
+     - 2.95
+     - below
+
+**Hand estimate.** OUT − N is the threshold difference of the pair plus the threshold differences of the current sources and of the mirror, each referred to the input by its transconductance over that of a pair side. For one device, sigma_VT = A/sqrt(W·L) is taken with the drawn W and L of the whole stack and the kit's coefficients A. The transconductances come from ``signoff sim signoff/studies.toml gm_follower --schematic --corner tt`` (benches/gm_follower.sp, one bias cell feeding one follower at N = 0.30 V). The pair value is the sum of the six fingers of one side, the mirror value that of its diode device, and the source value the change of drain current of a copy of one source stack, held at the operating point by voltage sources, for a gate step of ±0.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -363,59 +436,101 @@ Hand calculations
      - gm / gm pair
      - Input-referred (mV)
    * - input pair
-     - 40/0.9
+     - 30/0.9
      - 8.2
-     - 1.367
-     - 523.2
+     - 1.578
+     - 525.1
      - 1
-     - 1.367
+     - 1.578
    * - current source
      - 0.84/20
      - 10.9
      - 2.659
-     - 211.6
-     - 0.404
-     - 1.076
+     - 213.8
+     - 0.407
+     - 1.083
    * - mirror
-     - 0.42/16
+     - 0.42/8
      - 5.5
-     - 2.122
-     - 125.5
-     - 0.240
-     - 0.509
+     - 3.000
+     - 144.2
+     - 0.275
+     - 0.824
 
 .. math::
 
-   \sigma_{OUT-N} = \sqrt{2\,(1.367^2 + 1.076^2 + 0.509^2)}\ \text{mV} = 2.56\ \text{mV}
+   \sigma_{OUT-N} = \sqrt{2\,(1.578^2 + 1.083^2 + 0.824^2)}\ \text{mV} = 2.95\ \text{mV}
 
-The factor 2 counts the two devices of each matched pair. The 30 samples gave 2.31 mV, so the hand calculation is 10.9 % higher. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, which is 1.84 to 3.11 mV here, and the hand calculation lies inside that interval. The pair holds 57 % of the variance, the sources 35 % and the mirror 8 %. The cascodes enter only through the output conductance of the source stacks, 1.64 nS from a drain step of ±0.5 mV on the isolated stack. With sigma_VT = 10.9/sqrt(0.75 · 1.0) = 12.6 mV for a cascode, each adds 1.64/523.2 × 12.6 = 0.04 mV at the input, which changes the total by less than 0.001 mV. Two refinements raise the estimate to 2.65 mV. The kit scales the native coefficient by 1.026 for fingers of 5 µm, and the fingers of a stack are not weighted equally (the finger at the drain end of a source stack carries 38 % of the stack's gm).
+The factor 2 counts the two devices of each matched pair. The 30 samples gave 3.22 mV, 9 % above the hand estimate, and the 100 samples with seed 7001 gave 2.90 mV. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, 2.58 to 4.31 mV here, and both other figures lie inside it. The pair holds 57 % of the variance, the sources 27 % and the mirror 16 %. The budget of 3.3 mV is met by the 30 samples with 0.08 mV to spare, which is less than the spread of a 30-sample estimate, so a change of device order or size can move the row either way. The stretch row of 2.5 mV is missed by every figure.
 
-The stretch row follower_offset is met narrowly. The 30 samples stay 0.19 mV under the limit of 2.5 mV, while the hand calculation of 2.56 mV lies above it, and the margin is smaller than the spread of a 30-sample estimate.
-
-**Margin at ss_cold.** The limiting device is the current-source stack on F1 at N = 0.20 V. An operating point of the extracted netlist at ss_cold with N = 0.20 V, run with the start-up file of the headroom run, gives F1 = 0.9143 V and VBP = 0.3715 V, and its fingers carry 19.41 nA. From F1 to VDD the four fingers drop 153.98, 32.06, 22.07 and 17.53 mV, so the stack's VSD is 225.64 mV. The finger at VDD has VSG = 768.52 mV and a threshold of 642.15 mV, so its overdrive is 126.37 mV. The stack is in strong inversion and needs 126.37 + 50 = 176.37 mV, and its margin is 225.64 − 176.37 = 49.27 mV, which equals the figure of the headroom run. The rule of section Circuit gives nearly the same, 642.15 − 542.8 − 50 = 49.3 mV, with the cascode's VSG taken as F1 − VBP. Note that this operating point must be run with the start-up file that signoff writes, which sets ngbehavior=hsa. Without it, F1 came out 0.4 mV higher and the margin 0.4 mV lower.
-
-**Supply current.** The nominal branches are the 5 nA reference, the 10 nA of the VBP diode and twice 20 nA in the current sources, 55 nA in all, while the headroom run prints 58.41 nA at tt. The tt operating point accounts for the difference. Each unit of the VBP sink sits at VDS = 0.62 V and carries 5.35 nA, against 5.00 nA in the reference diode at 0.35 V. The sources carry 21.34 nA each, 0.4 % less than twice the diode's 10.71 nA, because their VSD is 0.28 V against the diode's 0.58 V. An isolated source stack with its drain at VBP carries 21.51 nA. The branches of the operating point (5.00 + 10.71 + 21.34 + 21.34 nA) add up to 58.39 nA, against 58.41 nA in the supply source at the same point. The tail units at 0.46 V carry 5.15 nA each, so the tail is 30.9 nA instead of 30 nA.
+The sizes were chosen by this estimate. The first release had a pair of 40/0.9 µm a side, sources of 0.84/20 µm and a mirror of 0.42/16 µm, and a hand estimate of 2.56 mV. A pair of 30/0.9 µm keeps three quarters of the pair area, and a mirror of 0.42/8 µm fits the column beside the pair, together 2.95 mV by the same method.
 
 Layout
 ~~~~~~
 
-The cell is 57.23 × 23.47 µm and covers 1342.8 µm², the GDS bounding box from (-0.275, -0.125) to (56.95, 23.34) µm that the lvs check of ``signoff run signoff/rnet16.toml`` reports as rnet16_follower.area_um2. In the same run the cell passes DRC, LVS with 63 devices and 5 ports, and extraction with 174.5 fF of wiring capacitance.
+The follower is drawn at the node pitch of 29.7 µm and is 14.02 µm tall, so it covers 416.45 µm², the bounding box that the lvs check of the sign-off run reports as rnet16_follower.area_um2. In the same run it passes DRC, LVS and extraction. The node of *rnet16 architecture* stacks its parts across this pitch, and 900 µm² at 29.7 µm leaves a node 30.3 µm tall.
 
-The cell is built from the primitives matched_pair, ratio_mirror and guard_ring. Each row of devices lies on one diffusion with a dummy at each end. From bottom to top, the cell holds:
+The floorplan is stated as rows of parts, and one placer (punchgrid/floorplan.py) stacks them and gives every part its position. A row of devices is one diffusion with a dummy at each end, drawn by the primitive library from the kit's device generators.
 
-- the NMOS group in one substrate ring, with the bias ratio mirror under the mirror row
-- a routing channel with the OUT and D1 trunks
-- the native pair, interdigitated ABBA with 8 fingers per side, in its own thick-oxide island and ring, and beside it the two cascodes in one n-well ring
-- a routing channel with the F2, F1 and VBP trunks
-- the PMOS well with the current-source row, whose two stacks share the VDD strip, and above it the VBP diode row of the same cell
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 17 17
 
-The cell routes horizontally on metal 1 and vertically on metal 2, and the primitives use local interconnect and metal 1 inside.
+   * - Row, from the bottom
+     - Parts, from the left
+     - Height (µm)
+     - Width (µm)
+   * - VSS rail
+     - substrate tap strip
+     - 0.32
+     - 29.70
+   * - pair and column
+     - native pair, 12 fingers ABBA in its thick-oxide island, and beside it a column of the tail (3 fingers), the mirror's output row and its diode row
+     - 7.66
+     - 17.81 and 11.02
+   * - first source row
+     - current source on F1, 4 fingers in series, and the F1 cascode
+     - 1.80
+     - 23.89 and 4.31
+   * - second source row
+     - current source on F2, drawn with its drain at the left, and the F2 cascode 1 µm further right
+     - 1.80
+     - 23.89 and 4.31
+   * - VDD rail
+     - n-well tap strip
+     - 0.68
+     - 29.70
+
+The rows are 0.3 to 0.78 µm apart. One n-well covers both source rows, the cascodes and the VDD rail. The cell routes vertically on metal 2 and horizontally on metal 3 over the devices, so it needs no routing channel, and the primitives use local interconnect and metal 1 inside. The lines IREFF (2.0 µm) and VBP (9.3 µm) run on metal 3 across the whole cell at fixed heights, and the rails on metal 1 at its top and bottom edges, so that cells of the row abut. A router (punchgrid/floorplan.py) draws each metal-2 riser from a metal-1 pin to its net's track and refuses two nets closer than the metal-2 or metal-3 spacing. The network's buses are left with metal 4 and above. The cell carries no ring. Its tap strips are what its own DRC check needs, and the node's boundary ring will take their place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 14 12 12
+
+   * - Attempt
+     - Layout
+     - Area (µm²)
+     - Gate (µm²)
+     - Gate density
+   * - 1
+     - first release: every group in its own ring, the VBP diode and the reference mirror in the cell, one row per device
+     - 1342.8
+     - 190.1
+     - 14 %
+   * - 2
+     - bias in rnet16_bias, smaller pair, sources and mirror, rows stacked at a pitch of 24 µm with the cascodes beside the pair, tap strips instead of rings
+     - 468.27
+     - 107.8
+     - 23 %
+   * - 3
+     - the same devices, the tail and the mirror in a column beside the pair and a cascode at the end of each source row, at a pitch of 29.7 µm
+     - 416.45
+     - 107.8
+     - 26 %
+
+The gate areas count the active fingers without dummies (54.0 µm² pair, 33.6 µm² sources, 1.5 µm² cascodes, 6.7 µm² mirror, 12.0 µm² tail). The row follower_area (300 µm²) is not met, and it stays in signoff/pending with 416.45 µm². Two parts limit it. The native pair row takes 136 µm², a third of the cell, and its gate bars and drain bars take 2.66 µm of its 7.66 µm height. The two source rows set the pitch with 23.89 µm each, and at a finger width of 0.84 µm their routing bars take more than half of their 1.8 µm height. At a gate density of one third the devices would fit in 324 µm², so 300 µm² needs a density near 36 % or less gate area, and the offset budget leaves little of the latter (section Offset).
 
 Open items
 ~~~~~~~~~~
 
-The area is far over its budget. *rnet16 architecture* (section Budgets) gives the follower 230 µm² of the 900 µm² node. The drawn gates alone take 190.1 µm², and 232.2 µm² with their dummies, so the layout is 5.8 times the budget and the node area row stays open (rnet16:spec:node_area in signoff/pending).
-
-The supply current exceeds the follower's 60 nA share at ff_hot and fs_hot (section Figures).
-
-The block has no pin for the follower's 5 nA reference, so the node must derive it from its own bias, which is not designed yet.
+The area row follower_area is missed at 416.45 µm² against 300 µm² (section Layout), and the node area row stays open until rnet16_node is drawn. The stretch row follower_offset is missed by every figure of section Offset. The binding offset budget is met by 0.08 mV on the 30 fixed samples. Both open rows are listed in signoff/pending.
