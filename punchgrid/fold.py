@@ -2,7 +2,6 @@ import argparse
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from punchgrid import headroom
 from punchgrid.headroom import HeadroomError
@@ -66,21 +65,8 @@ def stack_current(stack, readings, side, label):
     return value.id
 
 
-def run(environ, sides, nominal):
-    folder = environ.get("SIGNOFF_DIR")
-    netlist = environ.get("SIGNOFF_NETLIST")
-    if not folder:
-        raise HeadroomError("SIGNOFF_DIR is not set")
-    if not netlist:
-        raise HeadroomError("SIGNOFF_NETLIST is not set")
-    log = Path(folder) / "run.log"
-    log_text = headroom.read_text(log, "simulator log")
-    headroom.thermal_voltage(environ, log_text, log)
-    deck = Path(folder) / "run.sp"
-    deck_text = headroom.read_text(deck, "deck")
-    points = headroom.read_points(log_text, log, QUANTITIES)
-    headroom.check_sweep(points, headroom.sweep(deck_text, deck), log)
-    circuit = headroom.read_circuit(deck_text, headroom.read_text(netlist, "netlist"))
+def run(environ, sides):
+    points, circuit, _ = headroom.load(environ, QUANTITIES)
     resolved = headroom.by_instance(points, circuit)
 
     folds = []
@@ -102,7 +88,7 @@ def main(arguments=None, environ=None):
     try:
         sides = parse_sides(options.sides)
         nominal = parse_nominal(options.nominal_na)
-        least, points = run(os.environ if environ is None else environ, sides, nominal)
+        least, points = run(os.environ if environ is None else environ, sides)
     except HeadroomError as error:
         print(f"fold: {error}", file=sys.stderr)
         return 1

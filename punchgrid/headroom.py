@@ -459,7 +459,8 @@ def thermal_voltage(environ, log_text, log):
     return BOLTZMANN_OVER_CHARGE * (celsius + KELVIN)
 
 
-def run(environ):
+def load(environ, quantities=QUANTITIES):
+    """The run's points, checked against the deck's sweep, its circuit and its thermal voltage."""
     folder = environ.get("SIGNOFF_DIR")
     netlist = environ.get("SIGNOFF_NETLIST")
     if not folder:
@@ -471,9 +472,14 @@ def run(environ):
     thermal = thermal_voltage(environ, log_text, log)
     deck = Path(folder) / "run.sp"
     deck_text = read_text(deck, "deck")
-    points = read_points(log_text, log)
+    points = read_points(log_text, log, quantities)
     check_sweep(points, sweep(deck_text, deck), log)
     circuit = read_circuit(deck_text, read_text(netlist, "netlist"))
+    return points, circuit, thermal
+
+
+def run(environ):
+    points, circuit, thermal = load(environ)
     found = margins(circuit, points, thermal)
     worst = min(found, key=lambda margin: margin.margin)
     return worst, len(points)
