@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .headroom import HeadroomError, parse_number
+
 WAVEFORMS = "step.txt"
 HEADER = ["time", "v(n)", "v(out)"]
 BAND = 1e-3
@@ -21,16 +23,6 @@ class Step:
     level: str
     overshoot_pct: float
     settle_us: float
-
-
-def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StepError(f"{where}: {text} is no number") from None
-    if not math.isfinite(value):
-        raise StepError(f"{where}: {text} is not finite")
-    return value
 
 
 def read_blocks(path):
@@ -123,7 +115,7 @@ def main(arguments=None, environ=None):
     options = parser.parse_args(arguments)
     try:
         steps = run(os.environ if environ is None else environ, options.levels)
-    except StepError as error:
+    except (StepError, HeadroomError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
     print(f"overshoot_pct = {max(step.overshoot_pct for step in steps):.2f}")
