@@ -93,6 +93,10 @@ class Router:
         self.claim("m2", net, Rect("m2", x - M2_PAD_HALF, y - M2_PAD_HALF, x + M2_PAD_HALF, y + M2_PAD_HALF))
         self.claim("m3", net, Rect("m3", x - M3_PAD_HALF, y - M3_PAD_HALF, x + M3_PAD_HALF, y + M3_PAD_HALF))
 
+    def track_of(self, net):
+        """The last metal-3 shape of a net, which is its track once the tracks are drawn."""
+        return [shape for name, shape in self.shapes["m3"] if name == net][-1]
+
     def check(self):
         for layer, space in (("m2", M2_SPACE), ("m3", M3_SPACE)):
             shapes = self.shapes[layer]

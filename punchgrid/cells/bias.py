@@ -63,7 +63,7 @@ def bias():
         cell.add(pad)
         cell.port(name, pad)
     for name in LINES:
-        cell.port(name, [shape for net, shape in router.shapes["m3"] if net == name][-1])
+        cell.port(name, router.track_of(name))
 
     spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(parts={key: part.name for key, part in parts.items()})
     return cell, "".join(part.spice for part in parts.values()) + spice

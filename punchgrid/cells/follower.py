@@ -128,7 +128,7 @@ def follower():
         cell.add(pad)
         cell.port(name, pad)
     for name in ("N", "OUT", "IREFF", "VBP"):
-        cell.port(name, [shape for net, shape in router.shapes["m3"] if net == name][-1])
+        cell.port(name, router.track_of(name))
 
     spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(parts={key: part.name for key, part in parts.items()})
     netlist = "".join(part.spice for part in parts.values()) + spice

@@ -77,12 +77,16 @@ def guard_ring(name=None, kind=None, width=None, height=None, oxide="thin", clea
         rects.append(pad)
         pins.append(pad)
 
+    return tap_primitive(name, kind, oxide, rects, outer[2], outer[3], pins, inner)
+
+
+def tap_primitive(name, kind, oxide, rects, width, height, pins, inner=None):
     script = Script()
     script.start(name)
     script.rects(rects)
     script.add(f"save {name}")
     spice = TEMPLATES.get_template("guard_ring.spice.j2").render(name=name, kind=kind, oxide=oxide)
-    return Primitive(name, ["B"], spice, script.text(), outer[2], outer[3], {"B": pins}, inner=inner)
+    return Primitive(name, ["B"], spice, script.text(), width, height, {"B": pins}, inner=inner)
 
 
 def positive(value, parameter):
@@ -117,10 +121,4 @@ def tap_strip(name=None, kind=None, length=None, oxide="thin", kit=devices.KIT):
               Rect("mcon", x0 + 60, middle - LI_HALF, x1 - 60, middle + LI_HALF)]
     pad = Rect("m1", x0, middle - PAD_HALF, x1, middle + PAD_HALF)
     rects.append(pad)
-
-    script = Script()
-    script.start(name)
-    script.rects(rects)
-    script.add(f"save {name}")
-    spice = TEMPLATES.get_template("guard_ring.spice.j2").render(name=name, kind=kind, oxide=oxide)
-    return Primitive(name, ["B"], spice, script.text(), length_nm, height, {"B": [pad]})
+    return tap_primitive(name, kind, oxide, rects, length_nm, height, [pad])
