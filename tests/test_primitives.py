@@ -9,7 +9,7 @@ import pytest
 from punchgrid import devices
 from punchgrid.devices import ParameterError
 from punchgrid.layout import Cell
-from punchgrid.magic import Rect
+from punchgrid.magic import FAR_NM, Rect
 from punchgrid.primitives.guard_ring import guard_ring
 from punchgrid.primitives.matched_pair import matched_pair
 from punchgrid.primitives.ratio_mirror import ratio_mirror
@@ -19,6 +19,10 @@ ROOT = Path(__file__).parent.parent
 ROWS = [dict(pattern="interdigitated"), dict(pattern="common_centroid"), dict(pattern="centre", centre_fingers=2),
         dict(pattern="interdigitated", series=3), dict(pattern="centre", fingers=3, centre_fingers=4, series=2),
         dict(pattern="common_centroid", kind="pfet_01v8_lvt", w=0.42, l=1, fingers=2)]
+
+APART = dict(pattern="centre", fingers=1, centre_fingers=1, apart=True)
+APART_ROWS = [dict(APART), dict(APART, w=0.42, series=4, dummy_l=0.5), dict(APART, w=0.42, series=8, dummy_l=0.5),
+              dict(APART, kind="pfet_01v8_lvt", w=0.42, l=0.5, series=2), dict(APART, kind="nfet_01v8_lvt", l=1, series=3)]
 
 
 def pair(**options):
@@ -43,7 +47,7 @@ def overlaps(rect, box):
 
 # matched pair structure
 
-@pytest.mark.parametrize("options", ROWS)
+@pytest.mark.parametrize("options", ROWS + APART_ROWS)
 def test_dummies_at_both_ends(options):
     fingers = pair(**options).fingers
     assert [finger.device == "dummy" for finger in fingers] == [True] + [False] * (len(fingers) - 2) + [True]
@@ -97,7 +101,7 @@ def test_neighbours_share_a_strip(options):
         assert left.source == "S" or left.device == right.device or "dummy" in (left.device, right.device)
 
 
-@pytest.mark.parametrize("options", ROWS)
+@pytest.mark.parametrize("options", ROWS + APART_ROWS)
 def test_pins_on_grid_inside_cell(options):
     primitive = pair(**options)
     assert set(primitive.pins) == set(primitive.ports) - {"B"}
@@ -105,6 +109,80 @@ def test_pins_on_grid_inside_cell(options):
     for rect in [rect for rects in primitive.pins.values() for rect in rects]:
         assert all(value % devices.GRID_NM == 0 for value in (rect.x0, rect.y0, rect.x1, rect.y1))
         assert 0 <= rect.x0 < rect.x1 <= primitive.width_nm and 0 <= rect.y0 < rect.y1 <= primitive.height_nm
+
+
+# centre row cut apart
+
+def gate_centres(primitive):
+    starts = [5 * int(x) - FAR_NM for x in re.findall(r"^pg_finger \S+ \$params \S+ (\d+) \d+$", primitive.tcl, re.M)]
+    assert len(starts) == len(primitive.fingers)
+    return [start + finger.length / 2 for start, finger in zip(starts, primitive.fingers)]
+
+
+def test_apart_ports():
+    assert pair(**APART).ports == ["DA", "SA", "DB", "SB", "DC", "SC", "GA", "GB", "GC", "B"]
+
+
+@pytest.mark.parametrize("options", APART_ROWS)
+def test_apart_devices_share_no_strip(options):
+    primitive = pair(**options)
+    series = options.get("series", 1)
+    legs = "".join(finger.device for finger in primitive.fingers[1:-1])
+    assert legs == "A" * series + "C" * series + "B" * series
+    nets = {}
+    for letter, first, last in (("A", "DA", "SA"), ("C", "SC", "DC"), ("B", "SB", "DB")):
+        chain = [finger for finger in primitive.fingers if finger.device == letter]
+        assert (chain[0].drain, chain[-1].source) == (first, last)
+        assert [finger.source for finger in chain[:-1]] == [finger.drain for finger in chain[1:]]
+        assert {finger.gate for finger in chain} == {"G" + letter}
+        nets[letter] = {net for finger in chain for net in (finger.drain, finger.source)}
+    assert not nets["A"] & nets["C"] and not nets["C"] & nets["B"] and not nets["A"] & nets["B"]
+
+
+def test_apart_spice_keeps_chain_nodes():
+    primitive = pair(**APART, series=2)
+    lines = [line.split()[:4] for line in primitive.spice.splitlines() if line.startswith("X")]
+    assert lines == [["XDUMMY0", "DA", "GA", "DA"], ["XA0_0", "DA", "GA", "A0_1"], ["XA0_1", "A0_1", "GA", "SA"],
+                     ["XC2_0", "SC", "GC", "C2_1"], ["XC2_1", "C2_1", "GC", "DC"], ["XB4_0", "SB", "GB", "B4_1"],
+                     ["XB4_1", "B4_1", "GB", "DB"], ["XDUMMY1", "DB", "GB", "DB"]]
+
+
+@pytest.mark.parametrize("options", APART_ROWS)
+def test_apart_cuts_keep_strips_apart(options):
+    primitive = pair(**options)
+    for left, right in (("SA", "SC"), ("DC", "SB")):
+        assert primitive.pins[right][0].centre[0] - primitive.pins[left][0].centre[0] == 590
+
+
+@pytest.mark.parametrize("options", APART_ROWS)
+def test_apart_centre_device_in_the_middle(options):
+    primitive = pair(**options)
+    last = primitive.fingers[-1].x
+    assert centroid(primitive, "C") == last / 2
+    centres = gate_centres(primitive)
+    middle = [x for x, finger in zip(centres, primitive.fingers) if finger.device == "C"]
+    assert sum(middle) / len(middle) == primitive.width_nm / 2
+    left = [x for x, finger in zip(centres, primitive.fingers) if finger.device == "A"]
+    right = [x for x, finger in zip(centres, primitive.fingers) if finger.device == "B"]
+    assert sorted(primitive.width_nm - x for x in right) == left
+
+
+@pytest.mark.parametrize("options", APART_ROWS)
+def test_apart_dummies_tie_to_outer_drains(options):
+    fingers = pair(**options).fingers
+    assert (fingers[0].drain, fingers[0].gate) == ("DA", "GA")
+    assert (fingers[-1].drain, fingers[-1].gate) == ("DB", "GB")
+
+
+@pytest.mark.parametrize("options", APART_ROWS)
+def test_apart_pads_clear_each_other(options):
+    primitive = pair(**options)
+    pads = [(net, rect) for net, rects in primitive.pins.items() for rect in rects]
+    for index, (net, rect) in enumerate(pads):
+        for other_net, other in pads[index + 1:]:
+            if net != other_net:
+                gap = max(other.x0 - rect.x1, rect.x0 - other.x1, other.y0 - rect.y1, rect.y0 - other.y1)
+                assert gap >= 140, (net, other_net)
 
 
 @pytest.mark.parametrize("kind, w, l", [("nfet_03v3_nvt", 2, 0.9), ("pfet_01v8_lvt", 0.42, 1), ("nfet_01v8_lvt", 1.5, 0.15)])
@@ -137,6 +215,10 @@ def test_spice_has_one_line_per_finger(kind, w, l):
     (dict(pattern="centre"), "centre_fingers: missing"), (dict(centre_fingers=2), "centre_fingers: "),
     (dict(pattern="common_centroid", centre_fingers=2), "centre_fingers: "),
     (dict(series=0), "series: "), (dict(series=1.5), "series: "),
+    (dict(APART, fingers=2), "fingers: 2, and apart allows only 1"),
+    (dict(APART, centre_fingers=2), "centre_fingers: 2, and apart allows only 1"),
+    (dict(apart=True), "apart: .*centre pattern"), (dict(pattern="common_centroid", apart=True), "apart: .*centre pattern"),
+    (dict(APART, apart=1), "apart: "),
 ])
 def test_matched_pair_rejects(options, message):
     with pytest.raises(ParameterError, match="^" + message):

@@ -35,6 +35,12 @@ def matched_pair_example():
     return example("matched_pair_example", pair, "substrate", "thick")
 
 
+def centre_apart_example():
+    row = matched_pair("centre_apart_example_row", "nfet_03v3_nvt", 0.42, 0.9, 1, pattern="centre", centre_fingers=1,
+                       series=4, dummy_l=0.5, apart=True)
+    return example("centre_apart_example", row, "substrate", "thick")
+
+
 def guard_ring_example():
     pair = matched_pair("guard_ring_example_pair", "pfet_01v8_lvt", 0.42, 1, 2, pattern="common_centroid")
     return example("guard_ring_example", pair, "well", "thin")

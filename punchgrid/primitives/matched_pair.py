@@ -24,6 +24,12 @@ DRAIN_DROP = 460
 END = 2 * PAD_HALF + PAD_GAP + STRIP_HALF_M1
 SINGLE_PAD = 320
 
+# A cut keeps its two strips 590 nm apart, because the diffusion ends 145 nm past a strip's centre and
+# thick-oxide diffusions must stay 300 nm apart (diff/tap.15a). Thin-oxide rows take the same pitch, though
+# 560 nm would do for them.
+CUT = "|"
+CUT_PITCH = 590
+
 
 @dataclasses.dataclass(frozen=True)
 class Finger:
@@ -58,7 +64,7 @@ def microns(nm):
     return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
 
 
-def legs_of(pattern, fingers, centre_fingers):
+def legs_of(pattern, fingers, centre_fingers, apart=False):
     if pattern == "interdigitated":
         if fingers == 1:
             return ["A", "B"]
@@ -70,6 +76,8 @@ def legs_of(pattern, fingers, centre_fingers):
             raise devices.ParameterError(f"fingers: {fingers} is odd, and the common-centroid pattern needs an even count")
         return list("A" * (fingers // 2) + "B" * fingers + "A" * (fingers // 2))
     if pattern == "centre":
+        if apart:
+            return ["A", CUT, "C", CUT, "B"]
         if centre_fingers % 2:
             raise devices.ParameterError(f"centre_fingers: {centre_fingers} is odd, and the centre device sits between two common-source strips")
         return list("A" * fingers + "C" * centre_fingers + "B" * fingers)
@@ -95,7 +103,7 @@ def boundaries(legs, order=("S", "D")):
 
 
 def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="interdigitated", series=1,
-                 centre_fingers=None, dummy_l=None, kit=devices.KIT):
+                 centre_fingers=None, dummy_l=None, apart=False, kit=devices.KIT):
     devices.kit(kit)
     device, w_nm, l_nm = sizes(name, kind, w, l)
     dummy_nm = dummy_length(device, l_nm, dummy_l)
@@ -105,13 +113,24 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
         centre_fingers = devices.count(centre_fingers, "centre_fingers")
     elif centre_fingers is not None:
         raise devices.ParameterError(f"centre_fingers: only the centre pattern has a centre device (pattern is {pattern!r})")
+    if not isinstance(apart, bool):
+        raise devices.ParameterError(f"apart: {apart!r} is not True or False")
+    if apart and pattern != "centre":
+        raise devices.ParameterError(f"apart: only the centre pattern cuts its devices apart (pattern is {pattern!r})")
+    if apart and (fingers, centre_fingers) != (1, 1):
+        parameter, value = ("fingers", fingers) if fingers != 1 else ("centre_fingers", centre_fingers)
+        raise devices.ParameterError(f"{parameter}: {value}, and apart allows only 1, because every device is then one leg on its own diffusion")
 
-    legs = legs_of(pattern, fingers, centre_fingers)
-    letters = sorted(set(legs))
+    legs = legs_of(pattern, fingers, centre_fingers, apart)
+    letters = sorted(set(legs) - {CUT})
     top = {"A": True, "B": pattern == "centre", "C": False}
+    gates = {letter: "G" + letter for letter in letters}
+    if apart:
+        ports = [net + letter for letter in letters for net in "DS"] + list(gates.values()) + ["B"]
+        return row(name, device, w_nm, l_nm, legs, series, top, gates, ports, dummy_nm=dummy_nm,
+                   nets=["DA", "SA", "SC", "DC", "SB", "DB"])
     ports = ["D" + letter for letter in letters] + ["G" + letter for letter in letters] + ["S", "B"]
-    return row(name, device, w_nm, l_nm, legs, series, top, {letter: "G" + letter for letter in letters}, ports,
-               dummy_nm=dummy_nm)
+    return row(name, device, w_nm, l_nm, legs, series, top, gates, ports, dummy_nm=dummy_nm)
 
 
 def device_row(name=None, kind=None, w=None, l=None, fingers=None, series=1, diode=False, dummy_l=None, drain_left=False,
@@ -145,16 +164,23 @@ def sizes(name, kind, w, l):
 
 
 def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), template="matched_pair.spice.j2", dummy_nm=None,
-        order=("S", "D")):
-    """One diffusion of fingers along x, with a dummy at each end and the nets brought out on bars."""
-    nets = boundaries(legs, order)
-    letters = sorted(set(legs))
+        order=("S", "D"), nets=None):
+    """One diffusion of fingers along x, with a dummy at each end and the nets brought out on bars.
+
+    A cut in the legs starts a new diffusion, and the caller then names the net of every strip in nets."""
+    nets = nets or boundaries(legs, order)
+    letters = sorted(set(legs) - {CUT})
     dummy_nm = l_nm if dummy_nm is None else dummy_nm
 
     # fingers along x, dummies at both ends
     chain = []
     strip = 1
     for index, letter in enumerate(legs):
+        if letter == CUT:
+            # a cut spaces its two strips like a finger without a gate
+            chain.append(Finger(f"CUT{index}", CUT, nets[index], None, nets[index + 1], strip, False,
+                                CUT_PITCH - 2 * GATE_TO_CONTACT))
+            continue
         nodes = [nets[index]] + [f"{letter}{index}_{step}" for step in range(1, series)] + [nets[index + 1]]
         for step in range(series):
             chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], gates[letter], nodes[step + 1], strip,
@@ -171,6 +197,9 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
         strip_x.append(strip_x[-1] + finger.length + 2 * GATE_TO_CONTACT)
     strip_net = [nets[0]] + [finger.drain for finger in chain[1:-1]] + [nets[-1], nets[-1]]
     drains = {"D" + letter: letter for letter in letters}
+    if CUT in legs:
+        # no common source, so each device brings out its own
+        drains.update({"S" + letter: letter for letter in letters})
     strips_of = {net: [index for index in range(1, strips - 1) if strip_net[index] == net] for net in ["S", *drains]}
     width = strip_x[-1] + END
 
@@ -262,7 +291,7 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
                       Rect("mcon", x - LI_HALF, landing - LI_HALF, x + LI_HALF, landing + LI_HALF),
                       Rect("li", x - LI_HALF, landing - 165, x + LI_HALF, source_bar + LI_HALF)]
         end_pads("S", source_bar, (0, width))
-    else:
+    elif strips_of["S"]:
         single_pad("S", strips_of["S"][0], True)
 
     # dummies shorted to their inner strip, low in the diffusion to keep clear of the pads
@@ -274,6 +303,8 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
     script = Script()
     script.start(name)
     for index, finger in enumerate(chain):
+        if finger.device == CUT:
+            continue
         params = {"w": microns(w_nm), "l": microns(finger.length), "nf": 1, "guard": 0, "topc": int(finger.top),
                   "botc": int(not finger.top), "viagate": 0, "viasrc": 100, "viadrn": 100}
         script.finger(device.name, params, device.gate_layer, finger_x(index), -floor)
@@ -281,6 +312,7 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
     script.rects([rect.moved(0, -floor) for rect in rects])
     script.add(f"save {name}")
 
+    fingers = [finger for finger in chain if finger.device != CUT]
     spice = TEMPLATES.get_template(template).render(
-        name=name, ports=ports, fingers=chain, model=device.model, w=microns(w_nm), microns=microns)
-    return Primitive(name, ports, spice, script.text(), width, ceiling - floor, pins, chain)
+        name=name, ports=ports, fingers=fingers, model=device.model, w=microns(w_nm), microns=microns)
+    return Primitive(name, ports, spice, script.text(), width, ceiling - floor, pins, fingers)
