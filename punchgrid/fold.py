@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 
 from punchgrid import headroom
-from punchgrid.headroom import HeadroomError
+from punchgrid.headroom import HeadroomError, find_stack, parse_sides
 
 QUANTITIES = headroom.QUANTITIES + ("id",)
 
@@ -16,35 +16,11 @@ class Fold:
     current: float
 
 
-def parse_sides(texts):
-    sides = []
-    for text in texts:
-        nets = tuple(text.lower().split(":"))
-        if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
-            raise HeadroomError(f"side {text} is not two different nets written FROM:TO")
-        if nets in sides:
-            raise HeadroomError(f"side {text} is named twice")
-        sides.append(nets)
-    return sides
-
-
 def parse_nominal(text):
     nominal = headroom.parse_number(text, "--nominal-na")
     if nominal <= 0:
         raise HeadroomError(f"--nominal-na: {text} is not a positive current")
     return nominal
-
-
-def find_stack(circuit, side):
-    found = []
-    for instance, (transistors, held) in circuit.items():
-        active = [transistor for transistor in transistors if transistor.drain != transistor.source]
-        found += [(instance, stack) for stack in headroom.stacks(active, held) if set(stack.ends) == set(side)]
-    if not found:
-        raise HeadroomError(f"no stack of transistors joins {side[0]} and {side[1]}")
-    if len(found) > 1:
-        raise HeadroomError(f"{len(found)} stacks join {side[0]} and {side[1]}")
-    return found[0]
 
 
 def stack_current(stack, readings, side, label):

@@ -1,3 +1,4 @@
+import argparse
 import itertools
 import math
 import os
@@ -226,6 +227,37 @@ def stacks(transistors, held):
     return chains
 
 
+def active(transistors):
+    # shorted dummies carry no signal
+    return [transistor for transistor in transistors if transistor.drain != transistor.source]
+
+
+# naming a stack by its end nets
+
+def parse_sides(texts, what="side", ordered=True):
+    sides = []
+    for text in texts:
+        nets = tuple(text.lower().split(":"))
+        if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+            raise HeadroomError(f"{what} {text} is not two different nets written FROM:TO")
+        if nets in sides or (not ordered and nets[::-1] in sides):
+            raise HeadroomError(f"{what} {text} is named twice")
+        sides.append(nets)
+    return sides
+
+
+def find_stack(circuit, side):
+    """The one stack whose end nets are the two nets of the side, in either order, as (instance, stack)."""
+    found = []
+    for instance, (transistors, held) in circuit.items():
+        found += [(instance, stack) for stack in stacks(active(transistors), held) if set(stack.ends) == set(side)]
+    if not found:
+        raise HeadroomError(f"no stack of transistors joins {side[0]} and {side[1]}")
+    if len(found) > 1:
+        raise HeadroomError(f"{len(found)} stacks join {side[0]} and {side[1]}")
+    return found[0]
+
+
 # simulator output
 
 def parse_number(text, where):
@@ -420,18 +452,21 @@ def stack_margin(stack, readings, thermal):
     return abs(across), overdrive, required
 
 
-def margins(circuit, points, thermal):
+def margins(circuit, points, thermal, left_out=frozenset()):
     resolved = by_instance(points, circuit)
     found = []
     for instance, (transistors, held) in circuit.items():
-        # shorted dummies carry no signal
-        active = [transistor for transistor in transistors if transistor.drain != transistor.source]
+        signal = active(transistors)
         for label, readings in resolved[instance]:
-            check_polarity(active, readings, label)
-        for stack in stacks(active, held):
+            check_polarity(signal, readings, label)
+        for stack in stacks(signal, held):
+            if (instance, stack) in left_out:
+                continue
             for label, readings in resolved[instance]:
                 vds, overdrive, required = stack_margin(stack, readings, thermal)
                 found.append(Margin(vds - required, label, stack, vds, overdrive, required))
+    if not found and left_out:
+        raise HeadroomError("no transistor to judge once the triode stacks are left out")
     if not found:
         raise HeadroomError("no transistor to judge: every one is a shorted dummy or there is none")
     return found
@@ -446,6 +481,14 @@ def describe(worst, points):
             f"gate {first.gate}) at input {worst.point} V: vds {1000 * worst.vds:.1f} mV, overdrive "
             f"{1000 * worst.overdrive:.1f} mV ({region} inversion), needs {1000 * worst.required:.1f} mV, "
             f"worst of {points} points")
+
+
+def describe_left_out(left_out):
+    named = []
+    for side, instance, stack in left_out:
+        count = len(stack.fingers)
+        named.append(f"{instance} {side[0]} to {side[1]} ({count} finger{'s' if count > 1 else ''})")
+    return f"left out as triode by design: {', '.join(named)}"
 
 
 def thermal_voltage(environ, log_text, log):
@@ -478,23 +521,38 @@ def load(environ, quantities=QUANTITIES):
     return points, circuit, thermal
 
 
-def run(environ):
+def judge(environ, triodes):
+    """The worst margin, the number of points and the stacks left out, as [(side, instance, stack)]."""
     points, circuit, thermal = load(environ)
-    found = margins(circuit, points, thermal)
+    left_out = [(side, *find_stack(circuit, side)) for side in triodes]
+    found = margins(circuit, points, thermal, {(instance, stack) for _, instance, stack in left_out})
     worst = min(found, key=lambda margin: margin.margin)
-    return worst, len(points)
+    return worst, len(points), left_out
 
 
-def main(environ=None):
+def run(environ, triodes=()):
+    worst, points, _ = judge(environ, triodes)
+    return worst, points
+
+
+def main(environ=None, arguments=()):
+    parser = argparse.ArgumentParser(prog="python3 -m punchgrid.headroom")
+    parser.add_argument("--triode", action="append", default=[], metavar="FROM:TO",
+                        help="stack between the nets FROM and TO, in either order, that runs in triode by design "
+                             "and is left out of the margins; give once for each such stack")
+    options = parser.parse_args(arguments)
     try:
-        worst, points = run(os.environ if environ is None else environ)
+        triodes = parse_sides(options.triode, "triode stack", ordered=False)
+        worst, points, left_out = judge(os.environ if environ is None else environ, triodes)
     except HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     print(f"min_margin_mv = {1000 * worst.margin:.2f}")
     print(describe(worst, points))
+    if left_out:
+        print(describe_left_out(left_out))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -240,3 +240,96 @@ def test_command_fails_without_run_folder():
                             text=True, env={"PATH": "/usr/bin:/bin"}, timeout=60)
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# stacks in triode by design
+
+def triode_printed(tmp_path, capsys, sides, log="triode.txt", netlist="triode.spice", deck="triode.sp"):
+    arguments = [word for side in sides for word in ("--triode", side)]
+    assert headroom.main(run_case(tmp_path, log, netlist=netlist, deck=deck), arguments) == 0
+    return capsys.readouterr().out.splitlines()
+
+
+def triode_failure(tmp_path, capsys, sides, log="triode.txt", netlist="triode.spice", deck="triode.sp"):
+    arguments = [word for side in sides for word in ("--triode", side)]
+    assert headroom.main(run_case(tmp_path, log, netlist=netlist, deck=deck), arguments) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("headroom: ") and captured.err.count("\n") == 1
+    return captured.err
+
+
+def test_triode_stack_limits_when_judged(tmp_path, capsys):
+    lines = triode_printed(tmp_path, capsys, [])
+    assert lines[0] == "min_margin_mv = -749.70"
+    assert lines[1].startswith("limiting device xl_0 and 2 more in series (sky130_fd_pr__nfet_03v3_nvt, n to ml, ")
+    assert len(lines) == 2
+
+
+@pytest.mark.parametrize("sides, figure, device, left_out", [
+    (["n:ml"], "-749.60", "xm_0 and 1 more", "xdut n to ml (3 fingers)"),
+    (["n:ml", "n:mr"], "100.00", "xr", "xdut n to ml (3 fingers), xdut n to mr (2 fingers)"),
+])
+def test_triode_stack_left_out(tmp_path, capsys, sides, figure, device, left_out):
+    lines = triode_printed(tmp_path, capsys, sides)
+    assert lines[0] == f"min_margin_mv = {figure}"
+    assert lines[1].startswith(f"limiting device {device} ")
+    assert lines[2] == f"left out as triode by design: {left_out}"
+    assert "=" not in lines[2]
+
+
+@pytest.mark.parametrize("sides", [["ml:n", "mr:n"], ["MR:N", "n:ml"]])
+def test_triode_nets_in_either_order(tmp_path, capsys, sides):
+    lines = triode_printed(tmp_path, capsys, sides)
+    assert lines[:2] == triode_printed(tmp_path, capsys, ["n:ml", "n:mr"])[:2]
+    assert lines[2].startswith(f"left out as triode by design: xdut {sides[0].lower().replace(':', ' to ')} ")
+
+
+# leaving out a stack that is not the worst changes nothing
+@pytest.mark.parametrize("sides, log, netlist, deck", [
+    (["vdd:b"], "comfortable.txt", "cells.spice", "run.sp"),
+    (["f:vdd"], "comfortable.txt", "cells.spice", "run.sp"),
+    (["vdd:f"], "triode.txt", "triode.spice", "triode.sp"),
+    (["n:mr"], "triode.txt", "triode.spice", "triode.sp"),
+])
+def test_triode_stack_not_the_worst(tmp_path, capsys, sides, log, netlist, deck):
+    judged = triode_printed(tmp_path, capsys, [], log=log, netlist=netlist, deck=deck)
+    lines = triode_printed(tmp_path, capsys, sides, log=log, netlist=netlist, deck=deck)
+    assert lines[:2] == judged
+    assert len(lines) == 3
+
+
+@pytest.mark.parametrize("sides, message", [
+    (["n"], "triode stack n is not two different nets written FROM:TO"),
+    (["n:ml:mr"], "triode stack n:ml:mr is not two different nets"),
+    (["n:n"], "triode stack n:n is not two different nets"),
+    ([":ml"], "triode stack :ml is not two different nets"),
+    (["n:ml", "N:ML"], "triode stack N:ML is named twice"),
+    (["n:ml", "ml:n"], "triode stack ml:n is named twice"),
+    (["n:out"], "no stack of transistors joins n and out"),
+    (["n:l_1"], "no stack of transistors joins n and l_1"),
+])
+def test_bad_triode_stack(tmp_path, capsys, sides, message):
+    assert message in triode_failure(tmp_path, capsys, sides)
+
+
+def test_triode_stack_in_two_instances(tmp_path, capsys):
+    assert triode_printed(tmp_path, capsys, [], log="triode_two_probes.txt", deck="triode_two_probes.sp")
+    message = triode_failure(tmp_path, capsys, ["n:ml"], deck="triode_two_probes.sp", log="triode_two_probes.txt")
+    assert "2 stacks join n and ml" in message
+
+
+def test_nothing_left_but_triode_stacks(tmp_path, capsys):
+    lines = triode_printed(tmp_path, capsys, ["n:ml"], log="triode_only.txt", netlist="triode_only.spice")
+    assert lines[1].startswith("limiting device xm_0 ")
+    message = triode_failure(tmp_path, capsys, ["n:ml", "n:mr"], log="triode_only.txt", netlist="triode_only.spice")
+    assert "no transistor to judge once the triode stacks are left out" in message
+
+
+def test_command_takes_triode_stacks(tmp_path):
+    environ = run_case(tmp_path, "triode.txt", netlist="triode.spice", deck="triode.sp")
+    result = subprocess.run([sys.executable, "-m", "punchgrid.headroom", "--triode", "n:ml", "--triode=n:mr"],
+                            cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin", **environ},
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "min_margin_mv = 100.00"
