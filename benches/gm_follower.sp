@@ -4,12 +4,15 @@ rnet16_follower on rnet16_bias, transconductance of a pair side, a source stack 
 .include build/spice/rnet16_follower.spice
 .param vdd=1.2
 .param ireff=80n
+.param irefr=100n
 
-xbias vdd 0 ireff vbp rnet16_bias
+xbias vdd 0 ireff vbp irefr hoff rnet16_bias
 xdut vdd 0 n out ireff vbp rnet16_follower
 vsupply vdd 0 {vdd}
 vn n 0 0.3
 ireference vdd ireff {ireff}
+iresistor vdd irefr {irefr}
+vhoff hoff 0 0
 cload out 0 1p
 
 * the fingers of a source stack share one gate, so their gm do not add up. this

@@ -4,13 +4,16 @@ rnet16_follower on rnet16_bias, 50 mV steps on the input from 0.20, 0.30 and 0.3
 .include build/spice/rnet16_follower.spice
 .param vdd=1.2
 .param ireff=80n
+.param irefr=100n
 
-xbias vdd 0 ireff vbp rnet16_bias
+xbias vdd 0 ireff vbp irefr hoff rnet16_bias
 xdut vdd 0 n out ireff vbp rnet16_follower
 vsupply vdd 0 {vdd}
 vn base 0 0.3
 vstep n base pulse(0 50m 5u 10n 10n 1 2)
 ireference vdd ireff {ireff}
+iresistor vdd irefr {irefr}
+vhoff hoff 0 0
 cload out 0 1p
 
 .control

@@ -1,14 +1,16 @@
 import argparse
 import pathlib
 
-from .cells import bias, examples, follower
+from .cells import bias, examples, follower, resistor
 
 CELLS = {
     "rnet16_bias": bias.bias,
     "rnet16_follower": follower.follower,
+    "rnet16_hres_half": resistor.resistor,
     "matched_pair_example": examples.matched_pair_example,
     "guard_ring_example": examples.guard_ring_example,
     "ratio_mirror_example": examples.ratio_mirror_example,
+    "centre_apart_example": examples.centre_apart_example,
 }
 
 

@@ -4,27 +4,35 @@ from ..magic import Rect
 from ..primitives.guard_ring import tap_strip
 from ..primitives.matched_pair import device_row
 from ..primitives.ratio_mirror import ratio_mirror
-from . import follower
+from . import follower, resistor
 from .examples import TEMPLATES
-from .lines import LINES
+from .lines import HRES_LINES, LINES
 
 NAME = "rnet16_bias"
+SWITCH_GAP = 400
+GROUND_JOIN = 4_000
 
 
 def primitives():
     mirror = ratio_mirror(f"{NAME}_nmos", "nfet_01v8_lvt", 2, 2, [8, 2], dummy_l=0.5)
     diode = device_row(f"{NAME}_vbp", "pfet_01v8_lvt", 0.84, 5, 1, series=4, diode=True, dummy_l=0.5)
-    width = max(mirror.width_nm, diode.width_nm)
+    resistor_diode = device_row(f"{NAME}_irefr", "nfet_01v8_lvt", 1, 2, 1, diode=True, dummy_l=0.5)
+    switch = device_row(f"{NAME}_hoff", "nfet_01v8_lvt", 0.42, 0.5, 1)
+    width = max(mirror.width_nm, diode.width_nm, resistor_diode.width_nm + SWITCH_GAP + switch.width_nm)
     return {
         "nmos": mirror,
         "diode": diode,
+        "resistor_diode": resistor_diode,
+        "switch": switch,
         "ground": tap_strip(f"{NAME}_ground", "substrate", width / 1000),
         "supply": tap_strip(f"{NAME}_supply", "well", width / 1000),
     }
 
 
 def floorplan(parts):
+    """The follower's rows, then the resistor half's rows above them, as the node stacks the two."""
     rows = follower.heights()
+    upper = {key: rows["top"] + y for key, y in resistor.heights().items()}
     nmos = parts["nmos"].height_nm
     diode = parts["diode"].height_nm
     return [
@@ -32,6 +40,10 @@ def floorplan(parts):
         Row((Part("nmos", parts["nmos"]),), gap=rows["tail"] - parts["ground"].height_nm),
         Row((Part("diode", parts["diode"]),), gap=rows["source1"] - rows["tail"] - nmos),
         Row((Part("supply", parts["supply"]),), gap=rows["supply"] - rows["source1"] - diode),
+        Row((Part("resistor_diode", parts["resistor_diode"]), Part("switch", parts["switch"], gap=SWITCH_GAP)),
+            gap=upper["inner"] - rows["top"]),
+        Row((Part("resistor_ground", parts["ground"]),),
+            gap=upper["ground"] - upper["inner"] - parts["resistor_diode"].height_nm),
     ]
 
 
@@ -55,14 +67,30 @@ def bias():
     router.riser("VBP", gate.centre[0], gate.centre[1], LINES["VBP"])
     strip = diode.pin("S")
     cell.add(Rect("m1", strip.x0, strip.y0, strip.x1, supply.y1))
-    for net, y in LINES.items():
+
+    # resistor reference and its switch
+    base = placed["supply"].y + parts["supply"].height_nm
+    lines = dict(LINES)
+    lines.update({net: base + y for net, y in HRES_LINES.items()})
+    resistor_diode, switch = placed["resistor_diode"], placed["switch"]
+    upper_ground = placed["resistor_ground"].pin("B")
+    for pin in (resistor_diode.pin("DA"), switch.pin("DA")):
+        router.riser("IREFR", pin.centre[0], pin.centre[1], lines["IREFR"])
+    gate = switch.pin("GA", 1)
+    router.riser("HOFF", gate.centre[0], gate.centre[1], lines["HOFF"])
+    for pin in (resistor_diode.pin("S"), switch.pin("S")):
+        router.riser("VSS", pin.centre[0], pin.centre[1], to_y=upper_ground.centre[1])
+    router.riser("VSS", GROUND_JOIN, ground.centre[1], to_y=upper_ground.centre[1])
+
+    for net, y in lines.items():
         router.track(net, y, 0, width)
     router.check()
 
     for name, pad in (("VDD", supply), ("VSS", ground)):
         cell.add(pad)
         cell.port(name, pad)
-    for name in LINES:
+    cell.add(upper_ground)
+    for name in lines:
         cell.port(name, router.track_of(name))
 
     spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(parts={key: part.name for key, part in parts.items()})

@@ -46,8 +46,10 @@ def floorplan(parts):
 
 def heights():
     """Heights of the rows of the follower, which the bias cell shares so that the two abut."""
-    placed, _ = place(Cell(NAME), floorplan(primitives()))
-    return {key: part.y for key, part in placed.items()}
+    placed, top = place(Cell(NAME), floorplan(primitives()))
+    found = {key: part.y for key, part in placed.items()}
+    found["top"] = top
+    return found
 
 
 def follower():

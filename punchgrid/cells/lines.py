@@ -1,3 +1,6 @@
 # node pitch and the heights at which the global lines cross a cell's side edges, in nm
 PITCH = 29_700
 LINES = {"IREFF": 2_000, "VBP": 9_300}
+
+# lines of the resistor half, from its own bottom edge; in the node it sits on top of the follower
+HRES_LINES = {"IREFR": 900, "HOFF": 1_600}

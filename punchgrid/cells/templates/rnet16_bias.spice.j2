@@ -1,6 +1,8 @@
-.subckt rnet16_bias VDD VSS IREFF VBP
+.subckt rnet16_bias VDD VSS IREFF VBP IREFR HOFF
 Xnmos IREFF VBP VSS VSS {{ parts.nmos }}
 Xdiode VBP VDD VDD {{ parts.diode }}
+Xresistor_diode IREFR VSS VSS {{ parts.resistor_diode }}
+Xswitch IREFR HOFF VSS VSS {{ parts.switch }}
 Xground VSS {{ parts.ground }}
 Xsupply VDD {{ parts.supply }}
 .ends rnet16_bias

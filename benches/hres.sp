@@ -1,0 +1,38 @@
+two rnet16_hres_half cells on rnet16_bias, resistor current over -50 to +50 mV around 0.30 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/rnet16_bias.spice
+.include build/spice/rnet16_hres_half.spice
+.param vdd=1.2
+.param ireff=80n
+.param irefr=100n
+
+xbias vdd 0 ireff vbp irefr hoff rnet16_bias
+xleft vdd 0 na mla mra irefr hoff rnet16_hres_half
+xright vdd 0 nb mlb mrb irefr hoff rnet16_hres_half
+vsupply vdd 0 {vdd}
+ireference vdd ireff {ireff}
+iresistor vdd irefr {irefr}
+vhoff hoff 0 0
+
+* both nodes move by half the voltage across the resistor, so their mean stays at 0.30 V
+vcommon common 0 0.3
+vacross across 0 0
+eleft na common across 0 0.5
+eright nb common across 0 -0.5
+vmid mra mlb 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+
+* normal, then switched off with HOFF at the supply
+dc vacross -50m 50m 1m
+wrdata hres.txt v(na) v(nb) i(vmid)
+let high = v(vdd)[0]
+alter vhoff dc = $&high
+dc vacross -50m 50m 1m
+wrdata hres.txt v(na) v(nb) i(vmid)
+.endc
+.end

@@ -1,0 +1,37 @@
+two rnet16_hres_half cells on rnet16_bias, small-signal resistance from two operating points at -1 and +1 mV
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/rnet16_bias.spice
+.include build/spice/rnet16_hres_half.spice
+.param vdd=1.2
+.param ireff=80n
+.param irefr=100n
+
+xbias vdd 0 ireff vbp irefr hoff rnet16_bias
+xleft vdd 0 na mla mra irefr hoff rnet16_hres_half
+xright vdd 0 nb mlb mrb irefr hoff rnet16_hres_half
+vsupply vdd 0 {vdd}
+ireference vdd ireff {ireff}
+iresistor vdd irefr {irefr}
+vhoff hoff 0 0
+vcommon common 0 0.3
+vacross across 0 0
+eleft na common across 0 0.5
+eright nb common across 0 -0.5
+vmid mra mlb 0
+
+.control
+set num_threads=1
+
+* each op starts a new plot, so the first point is carried over in control variables
+alter vacross dc = -1m
+op
+let across = v(na) - v(nb)
+let through = i(vmid)
+set low_v = "$&across"
+set low_i = "$&through"
+alter vacross dc = 1m
+op
+let r0_op_mohm = 1e-6 * (v(na) - v(nb) - $low_v) / (i(vmid) - $low_i)
+print r0_op_mohm
+.endc
+.end
