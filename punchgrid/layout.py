@@ -33,6 +33,7 @@ class Cell:
         self.placed = []
         self.rects = []
         self.ports = []
+        self.labels = []
 
     def place(self, primitive, instance, x, y):
         for value in (x, y):
@@ -54,6 +55,10 @@ class Cell:
     def port(self, name, rect):
         self.ports.append((name, rect))
 
+    def label(self, name, rect):
+        """A net name on metal that is no port, so that benches can probe the net in the extracted netlist."""
+        self.labels.append((name, rect))
+
     def primitives(self):
         found = {}
         for placed in self.placed:
@@ -70,6 +75,8 @@ class Cell:
         top.rects(self.rects)
         for index, (name, rect) in enumerate(self.ports, 1):
             top.port(name, index, rect)
+        for name, rect in self.labels:
+            top.label(name, rect)
         top.finish(self.name)
         return script(*[primitive.tcl for primitive in self.primitives()], top.text())
 

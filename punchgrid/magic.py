@@ -126,6 +126,9 @@ class Script:
     def port(self, name, index, rect):
         self.add(f"pg_port {name} {index} {rect.layer} {units(rect.x0)} {units(rect.y0)} {units(rect.x1)} {units(rect.y1)}")
 
+    def label(self, name, rect):
+        self.add(f"pg_box {units(rect.x0)} {units(rect.y0)} {units(rect.x1)} {units(rect.y1)}", f"label {name} c {rect.layer}")
+
     def finish(self, cell):
         self.add(f"pg_check {cell}", f"save {cell}")
 

@@ -147,3 +147,14 @@ def test_rect_on_grid_for_every_placed_part():
     place(cell, [Row((Part("a", parts[0]),)), Row((Part("b", parts[1]),), gap=300)])
     assert all(placed.x % 5 == 0 and placed.y % 5 == 0 for placed in cell.placed)
     assert isinstance(cell.placed[0].pin("B"), Rect)
+
+
+# labels
+
+def test_label_names_a_net_without_a_port():
+    cell = Cell("top")
+    cell.add(Rect("m3", 0, 0, 700, 370))
+    cell.label("X", Rect("m3", 0, 0, 700, 370))
+    lines = cell.tcl().splitlines()
+    assert "label X c m3" in lines
+    assert not any(line.startswith("pg_port X") for line in lines)

@@ -161,6 +161,7 @@ def resistor():
         cell.port(name, pad)
     for name in ("N", "ML", "MR", "IREFR", "HOFF"):
         cell.port(name, router.track_of(name))
+    cell.label("X", router.track_of("X"))
 
     spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(parts={key: part.name for key, part in parts.items()})
     netlist = "".join(part.spice for part in parts.values()) + spice
