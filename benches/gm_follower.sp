@@ -1,4 +1,4 @@
-rnet16_follower on rnet16_bias, transconductance of a pair side, a source stack and a mirror device at an input of 0.30 V
+rnet16_follower on rnet16_bias, transconductance of a pair side, a source stack and a mirror stack at an input of 0.30 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/spice/rnet16_bias.spice
 .include build/spice/rnet16_follower.spice
@@ -22,6 +22,14 @@ xstack stack_drain stack_gate vdd vdd rnet16_follower_source
 vstack_drain stack_drain 0 0.9
 vstack_gate stack_gate 0 0.7
 
+* the same for the mirror's diode stack, two rows in series, with a copy of the
+* mirror's lower row in place of the upper one because the diode row ties its
+* gate to its drain
+xmirror_upper mirror_drain mirror_gate mirror_middle 0 rnet16_follower_mirror_low
+xmirror_lower mirror_middle mirror_gate 0 0 rnet16_follower_mirror_low
+vmirror_drain mirror_drain 0 0.5
+vmirror_gate mirror_gate 0 0.5
+
 .control
 set num_threads=1
 
@@ -34,21 +42,18 @@ let gm_pair = gm_pair + @m.xdut.xpair.xa7_0.msky130_fd_pr__nfet_03v3_nvt[gm] + @
 let id_pair = @m.xdut.xpair.xa0_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa3_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa4_0.msky130_fd_pr__nfet_03v3_nvt[id]
 let id_pair = id_pair + @m.xdut.xpair.xa7_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa8_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa11_0.msky130_fd_pr__nfet_03v3_nvt[id]
 
-* mirror diode on D1 and the cascode on F1
-let gm_mirror = @m.xdut.xmirror_diode.xa0_0.msky130_fd_pr__nfet_01v8_lvt[gm]
-let id_mirror = @m.xdut.xmirror_diode.xa0_0.msky130_fd_pr__nfet_01v8_lvt[id]
+* mirror diode current and the cascode on F1
+let id_mirror = @m.xdut.xdiode_high.xa0_0.msky130_fd_pr__nfet_01v8_lvt[id]
 let id_source = abs(@m.xdut.xsource1.xa0_0.msky130_fd_pr__pfet_01v8_lvt[id])
 let id_fold = abs(@m.xdut.xcascode1.xa0_0.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * the dc below starts a new plot, so these are kept as variables
 let gm_pair_ns = 1e9 * gm_pair
-let gm_mirror_ns = 1e9 * gm_mirror
 let id_pair_na = 1e9 * id_pair
 let id_source_na = 1e9 * id_source
 let id_mirror_na = 1e9 * id_mirror
 let id_fold_na = 1e9 * id_fold
 set gm_pair_ns = $&gm_pair_ns
-set gm_mirror_ns = $&gm_mirror_ns
 set id_pair_na = $&id_pair_na
 set id_source_na = $&id_source_na
 set id_mirror_na = $&id_mirror_na
@@ -68,14 +73,32 @@ let gate = v(stack_gate)
 let last = length(gate) - 1
 let gm_source_ns = 1e9 * abs(id_stack[last] - id_stack[0]) / (gate[last] - gate[0])
 let id_copy_na = 1e9 * abs(id_stack[1])
+set gm_source_ns = $&gm_source_ns
+set id_copy_na = $&id_copy_na
+
+* mirror stack copy at D1, gate 0.5 mV either side of D1
+let mirror_held = v(xdut.d1)[0]
+let mirror_low = v(xdut.d1)[0] - 0.5m
+let mirror_high = v(xdut.d1)[0] + 0.5m
+set mirror_held = $&mirror_held
+set mirror_low = $&mirror_low
+set mirror_high = $&mirror_high
+alter vmirror_drain dc = $mirror_held
+dc vmirror_gate $mirror_low $mirror_high 0.5m
+let id_mirror_stack = i(vmirror_drain)
+let mirror_gate_swept = v(mirror_gate)
+let mirror_last = length(mirror_gate_swept) - 1
+let gm_mirror_ns = 1e9 * abs(id_mirror_stack[mirror_last] - id_mirror_stack[0]) / (mirror_gate_swept[mirror_last] - mirror_gate_swept[0])
+let id_mirror_copy_na = 1e9 * abs(id_mirror_stack[1])
 
 let gm_pair_ns = $gm_pair_ns
-let gm_mirror_ns = $gm_mirror_ns
+let gm_source_ns = $gm_source_ns
+let id_copy_na = $id_copy_na
 let id_pair_na = $id_pair_na
 let id_source_na = $id_source_na
 let id_mirror_na = $id_mirror_na
 let id_fold_na = $id_fold_na
 print gm_pair_ns gm_source_ns gm_mirror_ns
-print id_pair_na id_source_na id_copy_na id_mirror_na id_fold_na
+print id_pair_na id_source_na id_copy_na id_mirror_na id_mirror_copy_na id_fold_na
 .endc
 .end

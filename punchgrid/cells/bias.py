@@ -3,24 +3,28 @@ from ..layout import Cell
 from ..magic import Rect
 from ..primitives.guard_ring import tap_strip
 from ..primitives.matched_pair import device_row
-from ..primitives.ratio_mirror import ratio_mirror
 from . import follower, resistor
 from .examples import TEMPLATES
 from .lines import HRES_LINES, LINES
 
 NAME = "rnet16_bias"
+SINK_STRINGS = 5
+SINK_GAP = 600
 SWITCH_GAP = 400
 GROUND_JOIN = 4_000
 
 
 def primitives():
-    mirror = ratio_mirror(f"{NAME}_nmos", "nfet_01v8_lvt", 2, 2, [8, 2], dummy_l=0.5)
+    reference = device_row(f"{NAME}_ireff", "nfet_01v8_lvt", 2, 2, 8, diode=True, dummy_l=0.5)
+    sink = device_row(f"{NAME}_sink", "nfet_01v8_lvt", 2, 2, SINK_STRINGS, series=2, dummy_l=0.5)
     diode = device_row(f"{NAME}_vbp", "pfet_01v8_lvt", 0.84, 5, 1, series=4, diode=True, dummy_l=0.5)
     resistor_diode = device_row(f"{NAME}_irefr", "nfet_01v8_lvt", 1, 2, 1, diode=True, dummy_l=0.5)
     switch = device_row(f"{NAME}_hoff", "nfet_01v8_lvt", 0.42, 0.5, 1)
-    width = max(mirror.width_nm, diode.width_nm, resistor_diode.width_nm + SWITCH_GAP + switch.width_nm)
+    width = max(reference.width_nm, sink.width_nm, diode.width_nm,
+                resistor_diode.width_nm + SWITCH_GAP + switch.width_nm)
     return {
-        "nmos": mirror,
+        "reference": reference,
+        "sink": sink,
         "diode": diode,
         "resistor_diode": resistor_diode,
         "switch": switch,
@@ -33,12 +37,14 @@ def floorplan(parts):
     """The follower's rows, then the resistor half's rows above them, as the node stacks the two."""
     rows = follower.heights()
     upper = {key: rows["top"] + y for key, y in resistor.heights().items()}
-    nmos = parts["nmos"].height_nm
+    reference = parts["reference"].height_nm
+    sink = parts["sink"].height_nm
     diode = parts["diode"].height_nm
     return [
         Row((Part("ground", parts["ground"]),)),
-        Row((Part("nmos", parts["nmos"]),), gap=rows["tail"] - parts["ground"].height_nm),
-        Row((Part("diode", parts["diode"]),), gap=rows["source1"] - rows["tail"] - nmos),
+        Row((Part("reference", parts["reference"]),), gap=rows["tail"] - parts["ground"].height_nm),
+        Row((Part("sink", parts["sink"]),), gap=SINK_GAP),
+        Row((Part("diode", parts["diode"]),), gap=rows["source1"] - rows["tail"] - reference - SINK_GAP - sink),
         Row((Part("supply", parts["supply"]),), gap=rows["supply"] - rows["source1"] - diode),
         Row((Part("resistor_diode", parts["resistor_diode"]), Part("switch", parts["switch"], gap=SWITCH_GAP)),
             gap=upper["inner"] - rows["top"]),
@@ -52,17 +58,19 @@ def bias():
     cell = Cell(NAME)
     placed, _ = place(cell, floorplan(parts))
     width = parts["ground"].width_nm
-    nmos, diode = placed["nmos"], placed["diode"]
+    reference, sink, diode = placed["reference"], placed["sink"], placed["diode"]
     ground, supply = placed["ground"].pin("B"), placed["supply"].pin("B")
     cell.add(Rect("nwell", 0, diode.y - 300, width, placed["supply"].y + parts["supply"].height_nm))
 
     router = Router(cell)
-    source = nmos.pin("S")
-    router.riser("VSS", source.centre[0], source.centre[1], to_y=ground.centre[1])
-    reference = nmos.pin("D0", 1)
-    router.riser("IREFF", reference.centre[0], reference.centre[1], LINES["IREFF"])
-    sink = nmos.pin("D1")
-    router.riser("VBP", sink.centre[0], sink.centre[1], LINES["VBP"])
+    # IREFF diode and the sink strings into the VBP diode, each string two units in series
+    for row in (reference, sink):
+        source = row.pin("S", 1)
+        router.riser("VSS", source.centre[0], source.centre[1], to_y=ground.centre[1])
+    for pin in (reference.pin("DA"), sink.pin("GA")):
+        router.riser("IREFF", pin.centre[0], pin.centre[1], LINES["IREFF"])
+    drain = sink.pin("DA")
+    router.riser("VBP", drain.centre[0], drain.centre[1], LINES["VBP"])
     gate = diode.pin("DA")
     router.riser("VBP", gate.centre[0], gate.centre[1], LINES["VBP"])
     strip = diode.pin("S")

@@ -1,5 +1,6 @@
 .subckt rnet16_bias VDD VSS IREFF VBP IREFR HOFF
-Xnmos IREFF VBP VSS VSS {{ parts.nmos }}
+Xreference IREFF VSS VSS {{ parts.reference }}
+Xsink VBP IREFF VSS VSS {{ parts.sink }}
 Xdiode VBP VDD VDD {{ parts.diode }}
 Xresistor_diode IREFR VSS VSS {{ parts.resistor_diode }}
 Xswitch IREFR HOFF VSS VSS {{ parts.switch }}
