@@ -42,6 +42,14 @@ let gm_pair = gm_pair + @m.xdut.xpair.xa7_0.msky130_fd_pr__nfet_03v3_nvt[gm] + @
 let id_pair = @m.xdut.xpair.xa0_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa3_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa4_0.msky130_fd_pr__nfet_03v3_nvt[id]
 let id_pair = id_pair + @m.xdut.xpair.xa7_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa8_0.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xdut.xpair.xa11_0.msky130_fd_pr__nfet_03v3_nvt[id]
 
+* bias lines
+let ireff_v = v(ireff)
+let vbp_below_vdd = v(vdd) - v(vbp)
+let irefr_v = v(irefr)
+set ireff_v = $&ireff_v
+set vbp_below_vdd = $&vbp_below_vdd
+set irefr_v = $&irefr_v
+
 * mirror diode current and the cascode on F1
 let id_mirror = @m.xdut.xdiode_high.xa0_0.msky130_fd_pr__nfet_01v8_lvt[id]
 let id_source = abs(@m.xdut.xsource1.xa0_0.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -93,6 +101,9 @@ let id_mirror_copy_na = 1e9 * abs(id_mirror_stack[1])
 
 let gm_pair_ns = $gm_pair_ns
 let gm_source_ns = $gm_source_ns
+let ireff_v = $ireff_v
+let vbp_below_vdd = $vbp_below_vdd
+let irefr_v = $irefr_v
 let id_copy_na = $id_copy_na
 let id_pair_na = $id_pair_na
 let id_source_na = $id_source_na
@@ -100,5 +111,6 @@ let id_mirror_na = $id_mirror_na
 let id_fold_na = $id_fold_na
 print gm_pair_ns gm_source_ns gm_mirror_ns
 print id_pair_na id_source_na id_copy_na id_mirror_na id_mirror_copy_na id_fold_na
+print ireff_v vbp_below_vdd irefr_v
 .endc
 .end

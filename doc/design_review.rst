@@ -1,14 +1,14 @@
 Design review
 =============
 
-The first release of rnet16 contains the follower rnet16_follower, the bias cell rnet16_bias and three layout primitives, matched_pair, ratio_mirror and guard_ring, with their example cells matched_pair_example, ratio_mirror_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and its tail, source and cascode gates are lines from the diodes in rnet16_bias. Sign-off runs four benches of the follower, each with one bias cell feeding one follower. The headroom bench headroom_follower sweeps the follower input N from 0.20 to 0.40 V at the five corners and reports the worst abs(OUT - N) and the smallest VDS margin of every device. Its figures are judged by the rows follower_tracking and follower_margin of signoff/rnet16.toml, and by follower_margin_ff_low_supply, which holds the margin at ff, 85 °C and 1.14 V. The mismatch bench offset_follower takes OUT - N at 0.30 V over 30 samples at tt, for the row follower_offset_budget and the stretch row follower_offset. The fold bench fold_follower and the step bench step_follower hold the fold current and the overshoot.
+This release of rnet16 contains the follower rnet16_follower, the resistor half rnet16_hres_half with its bias amplifier, the bias cell rnet16_bias and three layout primitives, matched_pair, ratio_mirror and guard_ring, with their example cells matched_pair_example, centre_apart_example, ratio_mirror_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and the resistor half two native pass devices whose gates a symmetric OTA holds at N + VGS(Td). Their tail, source and cascode gates are lines from the diodes in rnet16_bias.
 
-The input stage, the resistor half with its bias circuit, the bias mirrors, the ROM, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
+The input stage, the bias mirrors, the ROM, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
 
 Findings
 --------
 
-The table below takes every finding of the *Design review of the rnet16 plan*, both rounds, with its failing case, the fix that the plan carries and the test or run that covers the fix. The figures of the failing cases come from the short schematic-level ngspice runs of that review. No figure is quoted here from a run of this project.
+The table below takes every finding of the *Design review of the rnet16 plan*, both rounds, with its failing case, the fix that the plan carries and the test or run that covers the fix. The figures of the failing cases come from the short schematic-level ngspice runs of that review, and those of the last column from this project's runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - In a five-transistor OTA in unity-gain connection the inverting input device has its drain on its gate. A native device in weak inversion has a negative VGS (about -0.14 V at tt and -0.26 V at ff_hot), so that device sits in triode. The follower then showed OUT - S of +92 mV at tt and +193 mV at ff_hot with a gain of 0.83.
      - Serious
      - The input stage and the follower are folded-cascode amplifiers, so no input device has its drain on the output. The resistor bias amplifier may be a symmetric OTA.
-     - For the follower, bench headroom_follower with the rows follower_tracking and follower_margin. The input stage and the resistor bias amplifier are not built yet. The same bench is to be extended to each of them when it is built, at both ends of the code range.
+     - For the follower, bench headroom_follower with the rows follower_tracking and follower_margin. For the resistor's bias amplifier, a symmetric OTA, bench headroom_hres with the rows hres_amp_tracking (3.74 mV worst, sf_cold) and hres_amp_margin (13.91 mV worst, fs_hot) in the sign-off run. The input stage is not built yet, and its headroom bench is to run at both ends of the code range.
    * - 2
      - Headroom window closed at the cold corners
      - A pair drain under a PMOS diode sits at VDD - VSG, and VSG reached 0.77 to 0.88 V at ss_cold and sf_cold. With its input at 0.50 V the follower output stayed near 0.3 to 0.4 V. The narrowest corner is sf_cold.
      - Serious
      - Common mode 0.30 V with inputs from 0.20 to 0.40 V. The four headroom stacks must hold at every corner, and loads and sources run at a VSG that leaves the pair 4 U_T.
-     - For the follower, bench headroom_follower at all five corners, sf_cold among them, with the rows follower_tracking and follower_margin. The crossings were run for the follower outside CI, on the extracted netlist, and *Corner crossings of rnet16* holds the commands and the figures. The first cascode sizing failed the margin row at ff with 85 °C and 1.14 V near the top of the input range, where both pair devices fell short of 4 U_T. Cascodes resized to 0.75/0.5 µm mended it, both rows now hold at every crossing, and the row follower_margin_ff_low_supply runs that crossing in CI. The input stage and the resistor bias amplifier are not built yet, and the same bench is to be extended to them.
+     - For the follower, bench headroom_follower at all five corners, sf_cold among them, with the rows follower_tracking and follower_margin. The crossings were run for the follower outside CI, on the extracted netlist, and *Corner crossings of rnet16* holds the commands and the figures. The first cascode sizing failed the margin row at ff with 85 °C and 1.14 V near the top of the input range, where both pair devices fell short of 4 U_T. Cascodes resized to 0.75/0.5 µm mended it, both rows now hold at every crossing, and the row follower_margin_ff_low_supply runs that crossing in CI. For the resistor half, bench headroom_hres at all five corners in the sign-off run, whose smallest margins are the tail at N = 0.20 V at ss_cold (25.16 mV) and the input device on N at 0.40 V at sf_cold (24.47 mV), and the crossings in *Corner crossings of rnet16*, where the margin is at least 73.82 mV. The input stage is not built yet, and its headroom bench is to follow the same rows.
    * - 3
      - Fixed loads against a 25:1 code range
      - A PMOS load wide enough for the largest code leaked 5.9 nA at VSG = 0 at fs_hot, which is more than the 1 nA of one branch at the smallest code. A follower on a 2 nA tail stayed at 1.12 V for every input.
@@ -43,7 +43,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - With an ideal 50 nA in Td the two-half resistor deviated by 4.1 % at tt, 5.8 % at ss_cold and 6.5 % at sf_cold. With the five-transistor native bias amplifier the deviation rose to 11.2 % at ss_cold and 23.2 % at sf_cold, and R0 spread from 0.65 to 838 MΩ over the corners.
      - Serious
      - The bias amplifier keeps its input devices saturated, as a symmetric OTA with Td between its PMOS and NMOS mirror outputs. The hres bench contains the real bias circuits, and its sf_cold figure is the quoted margin.
-     - Not built yet. The resistor half and its bias circuit will be covered by the hres bench at every corner, with the row hres_linearity and the stretch row hres_linearity_incremental.
+     - Bench hres in the sign-off run, two resistor halves with their own bias amplifiers on rnet16_bias: hres_linearity is met at every corner with 6.56 % at sf_cold, the quoted margin, and the stretch row hres_linearity_incremental is missed with 22.28 %. R0 lies between 1.87 and 2.35 MΩ (row hres_r0), and both input devices keep their margin in bench headroom_hres. The crossings give at most 6.89 % (ff at -40 °C). doc/rnet16.rst (section Resistor half) holds the figures, the R0 check by two operating points and a hand value of the deviation.
    * - 5
      - Calibration overdrives the input stage
      - With node n held at V_hi and node n+1 at V_lo, the input of node n must be driven about 50 mV·L² past its target. At I_G = 30 nA this drive reached 51 mV and the recovered R·G came out 16 % low. Below about 21 nA the bisection found no solution.
@@ -79,13 +79,13 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - Drawn minimum footprints give 122 µm² for a native pair with dummies and 39 µm² for the Td row. The resistor half and its bias then need at least 161 µm² before the loads, and the rings take about 150 µm². The 900 µm² row leaves under 5 % for wiring, and the 500 µm² stretch row is out of reach for this device plan.
      - Moderate
      - The area is budgeted from drawn footprints, the natives of a node share one thick-oxide island and one ring, and the first node layout settles the budget.
-     - Not built yet. The node cell rnet16_node will be covered by the row node_area and the stretch row node_area_stretch.
+     - The resistor half rnet16_hres_half is drawn with its own row hres_half_area and is missed at 266.56 µm² against 120 µm² after two recorded attempts, listed in signoff/pending. Its natives share one thick-oxide region and it has no ring. The node cell rnet16_node will be covered by the row node_area and the stretch row node_area_stretch.
    * - 11
      - Follower over the whole node's area
      - The first drawn follower covered 1342.8 µm² with 190 µm² of gate (14 %), and about 290 µm² of it was its own VBP diode and reference mirror.
      - Serious
      - Every diode in rnet16_bias, long devices folded into rows near the node pitch, no ring around a single group, and an area row for each part.
-     - Row follower_area (rnet16_follower.area_um2 at most 300 µm²) in the sign-off run, missed at 416.45 µm² after three recorded attempts and listed in signoff/pending. The bias cell rnet16_bias holds the follower's diodes and passes DRC, LVS and extraction. The other parts' area rows and node_area are not built yet.
+     - Row follower_area (rnet16_follower.area_um2 at most 300 µm²) in the sign-off run, missed at 562.01 µm², after the smallest attempt of 416.45 µm² missed the fold and offset rows on a new draw, and listed in signoff/pending. The bias cell rnet16_bias holds the diodes of the follower and of the resistor half and passes DRC, LVS and extraction. The resistor half has its own area row, hres_half_area.
    * - 12
      - PMOS-input five-transistor OTA as the way out
      - pfet_01v8_lvt VSG at 25 nA spans 0.113 to 0.646 V over the corners, so the + input device's VSD fails at fs_hot for every input from 0.20 to 0.40 V.
@@ -103,7 +103,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - With unit legs in weak inversion 1 of 20 mismatched nodes at tt and 4 at sf_cold had no fold current left, so their G was zero.
      - Serious
      - Tail legs and fold-source legs of a node in one interleaved group, with a fold fraction of at least four sigma of their ratio at sf_cold, or a loop that holds the fold.
-     - For the follower, bench fold_follower with the rows follower_fold (every corner) and follower_fold_mismatch (30 samples at tt and sf_cold). The input stage is not built yet.
+     - For the follower, bench fold_follower with the rows follower_fold (every corner) and follower_fold_mismatch (30 samples at tt and sf_cold). The follower of the previous release, with a fold of 5 nA, passed its 30 samples but failed on a new draw, and 300 samples at sf_cold put 26 below 25 %. Its fold is now 10 nA with the bias cell's sink drawn as strings, and 300 samples at sf_cold stay above 47.71 % (doc/rnet16.rst, section Figures of the follower). The input stage is not built yet.
    * - 15
      - Global cascode line against the code range
      - A cascode gate that suits the smallest code left the largest code's fold source in its knee at fs_hot, and the fold fell by about 42 %.
@@ -115,7 +115,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - The resistor half with a symmetric OTA draws about 200 nA, and the bias cell's share is at least 15.3 nA.
      - Minor
      - Budget restated at about 460 nA per node.
-     - The follower's share is in doc/rnet16.rst (49.7 nA at tt with its part of the bias cell, from the sign-off run's headroom bench). The supply bench and the row node_current are not built yet.
+     - The follower's share is in doc/rnet16.rst (60.2 nA at tt with its part of the bias cell, from the sign-off run's headroom bench), and a resistor half draws 167.85 to 218.81 nA over the five corners in bench headroom_hres. The supply bench and the row node_current are not built yet.
    * - 17
      - IREFG unit, leg weights and bit order not stated
      - 64 nA divided 32:1 gives 2 nA against a smallest tail of 1.2 nA, and the plan gave no weights.
@@ -127,7 +127,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - The follower's stretch row of 2.5 mV was met with 2.31 mV on 30 fixed samples, while 100 samples with another seed gave 2.70 mV and the hand calculation 2.56 mV.
      - Minor
      - The follower's binding budget is 3.3 mV, and each offset figure is quoted with the hand calculation and a larger draw.
-     - Row follower_offset_budget (3.3 mV, 30 samples at tt) in the sign-off run, and doc/rnet16.rst (section Offset) with the 30-sample figure, a 100-sample draw with seed 7001 and the Pelgrom hand estimate side by side. The stretch row follower_offset is missed and listed in signoff/pending.
+     - Row follower_offset_budget (3.3 mV, 30 samples at tt) in the sign-off run, and doc/rnet16.rst (section Offset) with the 30-sample figure, a 100-sample draw with seed 7001 and the Pelgrom hand estimate side by side. The follower of the previous release then failed the budget itself on a new draw (3.55 mV), and the present one has a hand estimate of 2.54 mV. Its 30 samples give 1.81 mV, again a low draw, so the stretch row follower_offset is met on them while the hand estimate misses it.
 
 Cases from the second review
 ----------------------------

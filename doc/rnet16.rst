@@ -3,7 +3,7 @@ rnet16
 
 rnet16 is a one-dimensional resistive smoothing network of 16 nodes on sky130A, supplied from 1.2 V. Every node drives its input S onto the node net N through a transconductance stage of conductance G, joins its two neighbours through transistor resistors R, and buffers N to its output through a unity-gain follower. Each output is a local average of the inputs over a characteristic length of L = 1/sqrt(R·G) nodes (*Design and Test of an Optically Configurable Resistive Network*, section 1.2.2). A 4-bit code per node, held in a contact-programmed ROM, switches the legs of the node's bias mirrors and so sets G node by node.
 
-The first release contains the follower rnet16_follower and the bias cell rnet16_bias, which so far holds the follower's bias. The other cells of the node and the network are not built yet.
+This release contains the follower rnet16_follower, the horizontal-resistor half rnet16_hres_half and the bias cell rnet16_bias, which holds the bias of both. The other cells of the node and the network are not built yet.
 
 Pins
 ----
@@ -48,7 +48,7 @@ The reference currents are supplied from outside the block, and each enters one 
 Specification
 -------------
 
-Every row must hold on the extracted netlist at every corner, and the row follower_margin_ff_low_supply at the ff_hot corner with the supply at 1.14 V. The rows down to rom_pattern come from the locked limits file signoff/rnet16.limits.toml, and the follower rows are the project's own, in signoff/rnet16.toml. Stretch rows are measured and printed, but gate nothing. The figures of the follower rows come from ``signoff run signoff/rnet16.toml`` on the extracted netlists of rnet16_bias and rnet16_follower (the sign-off run below), with 30 mismatch samples at tt and the seeds 1 to 30 where a row has samples.
+Every row must hold on the extracted netlist at every corner, and the row follower_margin_ff_low_supply at the ff_hot corner with the supply at 1.14 V. The rows down to rom_pattern come from the locked limits file signoff/rnet16.limits.toml, and the follower and resistor rows below them are the project's own, in signoff/rnet16.toml. Stretch rows are measured and printed, but gate nothing. The figures come from ``signoff run signoff/rnet16.toml`` on the extracted netlists of rnet16_bias, rnet16_follower and rnet16_hres_half (the sign-off run below), with 30 mismatch samples and the seeds 1 to 30 where a row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -63,12 +63,12 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - hres.r_dev_pct
      - at most 10 %
      - V/I of one horizontal resistor with its own bias circuits against its small-signal value at 0 V, for abs(V) up to 50 mV and both signs
-     - open, because the resistor half rnet16_hres_half and the hres bench are not built yet
+     - met, 6.56 % worst at sf_cold
    * - hres_linearity_incremental (stretch)
      - hres.r_inc_dev_pct
      - at most 10 %
      - the same with the incremental dV/dI
-     - open, not measured until the hres bench exists
+     - missed, 22.28 % at sf_cold
    * - averaging_range
      - range.l_ratio
      - at least 4
@@ -93,7 +93,7 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - rnet16_node.area_um2
      - at most 900 µm²
      - bounding box of the node cell
-     - open, because rnet16_node has no layout yet. The follower alone takes 416.45 µm².
+     - open, because rnet16_node has no layout yet. The follower and the resistor half take 828.57 µm² of it.
    * - node_area_stretch (stretch)
      - rnet16_node.area_um2
      - at most 500 µm²
@@ -113,47 +113,72 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - headroom_follower.out_minus_in_mv
      - at most 5 mV
      - worst abs(OUT − N) of the follower for N from 0.20 to 0.40 V, 1 pF on OUT
-     - met, 1.002 mV worst at fs_hot
+     - met, 1.029 mV worst at fs_hot
    * - follower_margin
      - headroom_follower.min_margin_mv
      - at least 0 mV
      - smallest VDS margin of any device of the follower and the bias cell over the same sweep
-     - met, 48.60 mV worst at ss_cold
+     - met, 21.49 mV worst at ss_cold
    * - follower_margin_ff_low_supply
      - headroom_follower.min_margin_mv
      - at least 0 mV
      - the same margin at ff, 85 °C and 1.14 V (the ff_hot corner with vdd = 1.14)
-     - met, 58.18 mV
+     - met, 39.91 mV
    * - follower_offset_budget
      - offset_follower.offset_mv
      - sigma at most 3.3 mV
      - OUT − N of the follower on the bias cell at N = 0.30 V, 30 mismatch samples at tt
-     - met, sigma 3.22 mV
+     - met, sigma 1.81 mV
    * - follower_offset (stretch)
      - offset_follower.offset_mv
      - sigma at most 2.5 mV
      - the same
-     - missed, sigma 3.22 mV
+     - met, sigma 1.81 mV, while the larger draws of section Offset give 2.24 to 2.54 mV
    * - follower_area
      - rnet16_follower.area_um2
      - at most 300 µm²
      - bounding box of the follower cell
-     - missed, 416.45 µm² (section Layout)
+     - missed, 562.01 µm² (section Layout)
    * - follower_fold
      - fold_follower.fold_min_pct
      - at least 25 %
-     - least current in the F1 and F2 cascodes over its nominal 5 nA, N from 0.20 to 0.40 V
-     - met, 71.00 % worst at sf_cold
+     - least current in the F1 and F2 cascodes over its nominal 10 nA, N from 0.20 to 0.40 V
+     - met, 86.54 % worst at sf_cold
    * - follower_fold_mismatch
      - fold_follower.fold_min_pct
      - at least 25 % in every sample
      - the same in 30 mismatch samples at tt and at sf_cold
-     - met, 35.15 % worst (sf_cold, sample 18)
+     - met, 67.97 % worst (sf_cold, sample 1)
    * - follower_overshoot
      - step_follower.overshoot_pct
      - at most 10 %
      - overshoot of OUT for a 50 mV step on N from 0.20, 0.30 and 0.35 V, 1 pF on OUT
-     - met, 3.32 % worst at ss_cold
+     - met, 3.39 % worst at sf_cold
+   * - hres_r0
+     - hres.r0_mohm
+     - 1 to 4 MΩ
+     - small-signal resistance of two halves at V = 0, which sets the averaging range with the input stage's G
+     - met, 1.87 to 2.35 MΩ
+   * - hres_off_share
+     - hres.hoff_share_pct
+     - at most 1 %
+     - resistor current at ±50 mV with HOFF asserted over the current without it
+     - met, 0.02 % worst at ff_hot
+   * - hres_amp_tracking
+     - headroom_hres.amp_tracking_mv
+     - at most 5 mV
+     - worst abs(X − N) of the resistor's bias amplifier, N from 0.20 to 0.40 V
+     - met, 3.74 mV worst at sf_cold
+   * - hres_amp_margin
+     - headroom_hres.min_margin_mv
+     - at least 0 mV
+     - smallest VDS margin of the bias amplifier and the bias cell over the same sweep, the pass devices and Td aside
+     - met, 13.91 mV worst at fs_hot
+   * - hres_half_area
+     - rnet16_hres_half.area_um2
+     - at most 120 µm²
+     - bounding box of the resistor half
+     - missed, 266.56 µm² (section Resistor half)
 
 The VDS margin of a device is its VDS minus what it needs, which is 4 U_T below threshold, and the larger of 4 U_T and the overdrive plus 50 mV above threshold. Fingers in series are judged as one stack from end to end, with the overdrive of the finger at the source end. The headroom bench evaluates the margin at 11 input voltages from 0.20 to 0.40 V.
 
@@ -200,9 +225,9 @@ The kit's sf corner has the fast NMOS and the slow PMOS. The specified ranges ar
 Bias cell rnet16_bias
 ---------------------
 
-rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. This release holds the follower's two lines. The IREFR and IREFG diodes will be added with the resistor half and the input stage.
+rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. This release holds the lines of the follower and of the resistor half. The IREFG diode will be added with the input stage.
 
-IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Two more units on the same gate sink 20 nA from a PMOS diode of pfet_01v8_lvt 0.84/20 µm (four fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries 20 nA, and its tail is three units, 30 nA. The cell's devices are drawn at the size their function needs. A mismatch between a follower's legs and these diodes changes the follower's currents by a few percent, but it is common to both sides of its pair and so never enters its offset.
+IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Five strings of two such units in series, on the same gate, sink 25 nA from a PMOS diode of pfet_01v8_lvt 0.84/20 µm (four fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries 25 nA, and its tail is three units, 30 nA. The sink is drawn as strings of two units, because its mismatch against the IREFF diode set most of the spread of the follower's fold current (section Offset). IREFR enters a diode of nfet_01v8_lvt 1/2 µm, the device of the resistor half's tail, so each half's tail carries 100 nA. A switch of nfet_01v8_lvt 0.42/0.5 µm pulls the IREFR line to VSS when HOFF is high, and the reference current then flows into that switch. The cell's devices are drawn at the size their function needs. A mismatch between a node's legs and these diodes changes the node's currents by a few percent, but it is common to both sides of each pair and so never enters an offset.
 
 .. list-table::
    :header-rows: 1
@@ -213,15 +238,21 @@ IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and dra
      - Function
    * - VDD, VSS
      - supply
-     - 1.2 V and ground, on metal-1 rails at the cell's top and bottom edges
+     - 1.2 V and ground, on metal-1 rails at the cell's edges at the heights of the follower's and the resistor half's rails
    * - IREFF
      - input
      - 80 nA into the diode, at 0.330 V at tt, and the line to the followers' tails
    * - VBP
      - output
-     - gate line of the followers' current sources and cascodes, at 0.579 V below VDD at tt
+     - gate line of the followers' current sources and cascodes, at 0.601 V below VDD at tt
+   * - IREFR
+     - input
+     - 100 nA into the diode, at 0.451 V at tt, and the line to the resistor halves' tails
+   * - HOFF
+     - input
+     - resistor off, active high, which grounds the IREFR line
 
-At tt the diode carries 80.00 nA and the VBP branch 21.84 nA (the sign-off run's headroom bench at N = 0.30 V). The VBP branch exceeds its nominal 20 nA by 9 %, because the sink's units sit at VDS = 0.62 V against the diode's 0.33 V. The cell is 25.67 µm wide and 14.02 µm tall, 359.86 µm², and passes DRC, LVS and extraction in the sign-off run. Its rails and lines lie at the follower's heights, so that the two cells abut.
+The voltages are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). The cell is 25.63 µm wide and 27.57 µm tall, 715.97 µm², and passes DRC, LVS and extraction in the sign-off run. Its lower part lies at the follower's heights and its upper part at the resistor half's, because the node stacks the resistor half on top of the follower, so that the three cells abut.
 
 Follower rnet16_follower
 ------------------------
@@ -229,11 +260,11 @@ Follower rnet16_follower
 Circuit
 ~~~~~~~
 
-The follower is a folded-cascode amplifier with a native NMOS input pair in unity-gain connection from N to OUT. The pair's tail T is a leg on the IREFF line, and its drains F1 and F2 are the fold nodes. Each fold node is held by a PMOS current source on the VBP line, and a PMOS cascode carries the difference current down to the NMOS mirror. The mirror's diode side is D1 and its output is OUT, which is also the gate of the feedback pair device. The cascodes share the gate line VBP with the sources, so each fold node sits one cascode VSG above VBP, and the VSD of a source is its own VSG less that of its cascode. The circuit is that of the first release. The diodes and the reference mirror have moved to rnet16_bias, and the pair, the sources and the mirror are smaller (section Offset).
+The follower is a folded-cascode amplifier with a native NMOS input pair in unity-gain connection from N to OUT. The pair's tail T is a leg on the IREFF line, and its drains F1 and F2 are the fold nodes. Each fold node is held by a PMOS current source on the VBP line, and a PMOS cascode carries the difference current down to the NMOS mirror. The mirror's diode side is D1 and its output is OUT, which is also the gate of the feedback pair device. The cascodes share the gate line VBP with the sources, so each fold node sits one cascode VSG above VBP, and the VSD of a source is its own VSG less that of its cascode. The circuit is that of the first release, with the diodes and the reference mirror in rnet16_bias. Each source carries 25 nA against 15 nA in each pair device, so each side folds 10 nA, and each mirror device is two rows of 0.84/8 µm in series (section Offset).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 11 9 9 12 11
+   :widths: 26 18 14 12 12 18
 
    * - Device
      - Model
@@ -241,51 +272,38 @@ The follower is a folded-cascode amplifier with a native NMOS input pair in unit
      - Fingers
      - In series
      - Current at tt (nA)
-     - VGS − Vth (mV)
    * - input pair, N side
      - nfet_03v3_nvt
-     - 5/0.9
+     - 10/0.9
      - 6
      - 1
-     - 15.52
-     - weak, VGS −0.154 V
-   * - input pair, OUT side
-     - nfet_03v3_nvt
-     - 5/0.9
-     - 6
-     - 1
-     - 15.68
-     - weak, VGS −0.154 V
+     - 15.59
    * - current sources, each
      - pfet_01v8_lvt
      - 0.84/5
      - 1
      - 4
-     - 21.67
-     - 169 (finger at VDD)
+     - 26.76
    * - cascodes, each
      - pfet_01v8_lvt
      - 0.75/0.5
      - 1
      - 2
-     - 6.14 and 5.99
-     - −126 and −130 (finger at the fold node)
+     - 11.16 on F1
    * - mirror, D1 and OUT side
      - nfet_01v8_lvt
-     - 0.42/8
+     - 0.84/8
      - 1
-     - 1
-     - 6.14 and 5.99
-     - −24
+     - 2
+     - 11.16 on D1
    * - tail
      - nfet_01v8_lvt
      - 2/2
      - 3
      - 1
-     - 31.19
-     - −134
+     - about 31.2, twice a pair side
 
-The currents and voltages are those of the sign-off run's headroom bench at tt with N = 0.30 V, on the extracted netlists, as the device table of its run.log gives them. Every row of devices has a dummy at each end. The dummies of the long-channel rows (sources, mirror and tail) are 0.5 µm long, because they only complete the edges of their row.
+The currents are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). Every row of devices has a dummy at each end. The dummies of the long-channel rows (sources, mirror and tail) are 0.5 µm long, because they only complete the edges of their row.
 
 Cell pins
 ~~~~~~~~~
@@ -319,7 +337,7 @@ Cell pins
 Figures
 ~~~~~~~
 
-Every figure below is from the sign-off run on the extracted netlists, with one rnet16_bias feeding one rnet16_follower and 80 nA into IREFF. The limiting device is the one that the headroom bench's post script names in the post.log of each corner. The supply current is the current of the supply source, which feeds the 80 nA reference, the bias cell's VBP branch and the follower, and the table gives its largest value over the input sweep, over which it changes by at most 0.03 nA.
+Every figure below is from the sign-off run on the extracted netlists, with one rnet16_bias feeding one rnet16_follower, 80 nA into IREFF and 100 nA into IREFR. The limiting device is the one that the headroom bench's post script names in the post.log of each corner. The supply current is the current of the supply source, which feeds both references, the bias cell's VBP branch and the follower, and the table gives its largest value over the input sweep, over which it changes by at most 0.02 nA.
 
 .. list-table::
    :header-rows: 1
@@ -331,39 +349,41 @@ Every figure below is from the sign-off run on the extracted netlists, with one 
      - Limiting device
      - Supply current (nA)
    * - tt
-     - 0.813
-     - 60.37
-     - current source on F1 (4 in series, VDD to F1) at N = 0.20 V, VSD 279.0 mV, 168.7 mV above threshold, needs 218.7 mV
-     - 145.20
+     - 0.830
+     - 33.07
+     - current source on F1 (4 in series, VDD to F1) at N = 0.20 V, VSD 273.9 mV, 190.8 mV above threshold, needs 240.8 mV
+     - 260.54
    * - ss_cold
-     - 0.899
-     - 48.60
-     - current source on F1 at N = 0.20 V, VSD 224.9 mV, needs 176.2 mV
-     - 138.44
+     - 0.921
+     - 21.49
+     - current source on F1 at N = 0.20 V, VSD 216.7 mV, needs 195.2 mV
+     - 253.44
    * - ff_hot
-     - 0.684
-     - 69.31
-     - current source on F1 at N = 0.20 V, VSD 327.1 mV, needs 257.8 mV
-     - 149.87
+     - 0.747
+     - 40.41
+     - current source on F1 at N = 0.20 V, VSD 323.2 mV, needs 282.8 mV
+     - 265.85
    * - sf_cold
-     - 0.622
-     - 60.03
-     - current source on F1 at N = 0.20 V, VSD 223.3 mV, needs 163.2 mV
-     - 138.39
+     - 0.713
+     - 29.55
+     - current source on F1 at N = 0.20 V, VSD 211.8 mV, needs 182.2 mV
+     - 254.10
    * - fs_hot
-     - 1.002
-     - 57.72
-     - current source on F1 at N = 0.20 V, VSD 331.8 mV, needs 274.1 mV
-     - 147.90
+     - 1.029
+     - 27.80
+     - current source on F1 at N = 0.20 V, VSD 328.9 mV, needs 301.1 mV
+     - 264.00
    * - ff_hot at 1.14 V
-     - 0.681
-     - 58.18
-     - pair device on the N side (T to F1) at N = 0.40 V, VDS 181.6 mV, in weak inversion, needs 123.5 mV
-     - 147.99
+     - 0.783
+     - 39.91
+     - current source on F1 at N = 0.20 V, VSD 321.0 mV, needs 281.1 mV
+     - 264.67
 
-**Supply current.** At tt the branches are the 80.00 nA reference, the 21.84 nA VBP branch and two sources of 21.67 nA, 145.18 nA in all, against 145.20 nA in the supply source. The follower itself draws 43.3 nA. In the block the bias cell serves 16 followers, so a node's share is 43.3 + (80.0 + 21.8)/16 = 49.7 nA at tt, under the follower's 60 nA of the node current in *rnet16 architecture* (section Budgets). At ff_hot, the largest corner, the same sum gives 149.87 − 101.8 + 101.8/16, about 54 nA.
+**Supply current.** At tt the sources carry 26.76 nA each, so the follower itself draws 53.5 nA, and the supply source's 260.54 nA leave about 27 nA for the VBP branch beside the two references. In the block the bias cell serves 16 followers, so a node's share of the follower current is 53.5 + (80 + 27)/16 = 60.2 nA at tt, which meets the follower's 60 nA of the node current in *rnet16 architecture* (section Budgets) only to the first digit. The larger fold of this release costs the 10 nA.
 
-**Fold current.** The fold current of a side is its source current less its pair current, which is the current of its cascode. Its nominal value follows from the bias cell's ratios: a source copies the VBP diode's 20 nA, and the tail's three units carry 30 nA, so each side folds 20 − 30/2 = 5 nA. At tt with N = 0.30 V the sign-off run's headroom bench gives 6.14 and 5.99 nA. The difference is accounted for by the same operating point, because the VBP sink carries 21.84 nA at its larger VDS, a source 21.67 nA and the tail 31.19 nA, and 21.67 − 31.19/2 = 6.07 nA. The fold bench fold_follower reports the least cascode current over both sides and 11 inputs as a share of 5 nA. With mismatch it fell to 35.15 % (1.76 nA) in one of the 30 samples at sf_cold, and to 79.25 % at tt.
+**Fold current.** The fold current of a side is its source current less its pair current, which is the current of its cascode. Its nominal value follows from the bias cell's ratios: a source copies the VBP diode's 25 nA, and the tail's three units carry 30 nA, so each side folds 25 − 30/2 = 10 nA. At tt with N = 0.30 V the schematic operating point gives a source 26.76 nA and a pair side 15.59 nA, and 26.76 − 15.59 = 11.17 nA against 11.16 nA in the F1 cascode. The fold bench fold_follower reports the least cascode current over both sides and 11 inputs as a share of 10 nA. With mismatch it fell to 67.97 % in one of the 30 samples at sf_cold, and to 47.71 % in 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 3 --out build/signoff/fold300b``, sigma 13.9 %).
+
+The previous release folded 5 nA from a sink of two plain units. On a new draw of its 30 samples, after the IREFR diode had been added to the bias cell, it fell to 5.86 % at sf_cold, and 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 4 --out build/signoff/fold300`` on that release) put 26 of them below 25 %, one at 0 %. A scratch schematic study with mismatch in one group of devices at a time, whose scripts were not kept, put the largest part of that spread in the bias cell's sink and IREFF diode, then in the tail and the VBP diode, and the least in the sources. The sink is now five strings of two units, and the fold is twice as large.
 
 .. list-table::
    :header-rows: 1
@@ -375,32 +395,32 @@ Every figure below is from the sign-off run on the extracted netlists, with one 
      - Overshoot (%)
      - Settling (µs)
    * - tt
-     - 113.42
-     - F2 side at N = 0.40 V, 5.67 nA
-     - 0
-     - 7.38
+     - 106.66
+     - F2 side at N = 0.40 V, 10.67 nA
+     - 0.27
+     - 6.23
    * - ss_cold
-     - 85.37
+     - 91.35
      - F2 side at N = 0.40 V
-     - 3.32
-     - 8.92
+     - 2.74
+     - 7.35
    * - ff_hot
-     - 132.46
+     - 118.66
      - F1 side at N = 0.40 V
      - 0
-     - 8.99
+     - 7.59
    * - sf_cold
-     - 71.00
+     - 86.54
      - F2 side at N = 0.40 V
-     - 3.19
-     - 10.20
+     - 3.39
+     - 7.61
    * - fs_hot
-     - 131.44
+     - 118.22
      - F2 side at N = 0.40 V
      - 0
-     - 9.37
+     - 7.87
 
-**Step response.** The step bench step_follower applies a 50 mV step on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT and reports the worst overshoot over its final value and the worst time from the step until OUT stays within 1 mV of its final value. The follower settles as a single pole of C_load over the pair's gm. A schematic run at tt (``signoff sim signoff/rnet16.toml step_follower --corner tt --schematic --samples 0``, with the pair's gm printed for that run) gave a time constant of 2.03 µs from the tail of the step from 0.30 V, a straight-line fit of ln(final − OUT) between 5 and 0.5 mV from the final value. One pair side's six fingers gave 0.530 µS at 0.30 V, and 1 pF/0.530 µS = 1.89 µs, 7 % below the fitted value. Settling to 1 mV from a 50 mV step takes ln(50) = 3.9 time constants, 7.4 to 7.9 µs, against 6.7 to 7.4 µs in the sign-off run at tt. No limit is given for the settling time, so it is printed as a figure only.
+**Step response.** The step bench step_follower applies a 50 mV step on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT and reports the worst overshoot over its final value and the worst time from the step until OUT stays within 1 mV of its final value. To first order the follower settles as a single pole of C_load over the gm of one pair side. A schematic run at tt (``signoff sim signoff/rnet16.toml step_follower --corner tt --schematic --samples 0 --out build/signoff/step_tt``) gave a time constant of 1.40 µs from the tail of the step from 0.30 V, a straight-line fit of ln(final − OUT) between 5 and 0.5 mV from the final value. One pair side's six fingers gave 0.532 µS at 0.30 V in the gm study above, and 1 pF/0.532 µS = 1.88 µs, so the fitted tail is 26 % faster than the single pole. The previous release, with half the fold current, fitted 2.03 µs against 1.89 µs. The cause of the difference was not investigated. A response with a second pole near the first decays in its tail at a rate that differs from the dominant pole's, and the overshoot of up to 3.39 % at the cold corners shows such a pole. Settling to 1 mV from a 50 mV step takes ln(50) = 3.9 time constants, 5.5 µs with the fitted and 7.4 µs with the single-pole time constant, against 5.81 to 6.23 µs in the sign-off run at tt. No limit is given for the settling time, so it is printed as a figure only.
 
 Offset
 ~~~~~~
@@ -413,16 +433,16 @@ Offset
      - Sigma of OUT − N (mV)
      - Run
    * - 30 mismatch samples at tt, seeds 1 to 30
-     - 3.22
+     - 1.81
      - sign-off run, row follower_offset_budget
    * - 100 mismatch samples at tt, seed 7001
-     - 2.90
+     - 2.24
      - ``signoff sim signoff/rnet16.toml offset_follower --samples 100 --seed 7001 -j 3 --out build/signoff/draw7001``
    * - Pelgrom hand estimate
-     - 2.95
+     - 2.54
      - below
 
-**Hand estimate.** OUT − N is the threshold difference of the pair plus the threshold differences of the current sources and of the mirror, each referred to the input by its transconductance over that of a pair side. For one device, sigma_VT = A/sqrt(W·L) is taken with the drawn W and L of the whole stack and the kit's coefficients A. The transconductances come from ``signoff sim signoff/studies.toml gm_follower --schematic --corner tt`` (benches/gm_follower.sp, one bias cell feeding one follower at N = 0.30 V). The pair value is the sum of the six fingers of one side, the mirror value that of its diode device, and the source value the change of drain current of a copy of one source stack, held at the operating point by voltage sources, for a gate step of ±0.5 mV.
+**Hand estimate.** OUT − N is the threshold difference of the pair plus the threshold differences of the current sources and of the mirror, each referred to the input by its transconductance over that of a pair side. For one device, sigma_VT = A/sqrt(W·L) is taken with the drawn W and L of the whole stack and the kit's coefficients A. The transconductances come from ``signoff sim signoff/studies.toml gm_follower --schematic --corner tt --out build/signoff/gm2`` (benches/gm_follower.sp, one bias cell feeding one follower at N = 0.30 V). The pair value is the sum of the six fingers of one side. The source and mirror values are the change of drain current of a copy of one stack, held at the operating point by voltage sources, for a gate step of ±0.5 mV, because the gm of fingers in series do not add.
 
 .. list-table::
    :header-rows: 1
@@ -436,39 +456,39 @@ Offset
      - gm / gm pair
      - Input-referred (mV)
    * - input pair
-     - 30/0.9
+     - 60/0.9
      - 8.2
-     - 1.578
-     - 525.1
+     - 1.116
+     - 532.4
      - 1
-     - 1.578
+     - 1.116
    * - current source
      - 0.84/20
      - 10.9
      - 2.659
-     - 213.8
-     - 0.407
-     - 1.083
+     - 246.9
+     - 0.464
+     - 1.233
    * - mirror
-     - 0.42/8
+     - 0.84/16
      - 5.5
-     - 3.000
-     - 144.2
-     - 0.275
-     - 0.824
+     - 1.500
+     - 241.3
+     - 0.453
+     - 0.680
 
 .. math::
 
-   \sigma_{OUT-N} = \sqrt{2\,(1.578^2 + 1.083^2 + 0.824^2)}\ \text{mV} = 2.95\ \text{mV}
+   \sigma_{OUT-N} = \sqrt{2\,(1.116^2 + 1.233^2 + 0.680^2)}\ \text{mV} = 2.54\ \text{mV}
 
-The factor 2 counts the two devices of each matched pair. The 30 samples gave 3.22 mV, 9 % above the hand estimate, and the 100 samples with seed 7001 gave 2.90 mV. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, 2.58 to 4.31 mV here, and both other figures lie inside it. The pair holds 57 % of the variance, the sources 27 % and the mirror 16 %. The budget of 3.3 mV is met by the 30 samples with 0.08 mV to spare, which is less than the spread of a 30-sample estimate, so a change of device order or size can move the row either way. The stretch row of 2.5 mV is missed by every figure.
+The factor 2 counts the two devices of each matched pair. The 30 samples of the sign-off run gave 1.81 mV, 29 % below the hand estimate, and the 100 samples with seed 7001 gave 2.24 mV. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, 1.45 to 2.43 mV here, which leaves the hand estimate just outside, so the 30 fixed samples are a low draw. The pair holds 39 % of the variance, the sources 47 % and the mirror 14 %. The budget of 3.3 mV is 30 % above the hand estimate, which covers the spread of a 30-sample estimate, while the stretch row of 2.5 mV is met by the two draws but not by the hand estimate.
 
-The sizes were chosen by this estimate. The first release had a pair of 40/0.9 µm a side, sources of 0.84/20 µm and a mirror of 0.42/16 µm, and a hand estimate of 2.56 mV. A pair of 30/0.9 µm keeps three quarters of the pair area, and a mirror of 0.42/8 µm fits the column beside the pair, together 2.95 mV by the same method.
+The sizes were set by this estimate and by the fold current. In the previous release (pair of 30/0.9 µm a side, mirror of 0.42/8 µm, 20 nA in each source) the hand estimate was 2.95 mV, and after the IREFR diode had been added to the bias cell its 30 samples gave 3.55 mV, over the budget. 300 samples of that release gave 3.10 mV (``signoff sim signoff/rnet16.toml offset_follower --corner tt --samples 300 -j 3 --out build/signoff/off300``). Doubling the fold current raises the gm of the sources and of the mirror against that of the pair, so the pair was doubled to 60/0.9 µm a side and each mirror device made two rows of 0.84/8 µm.
 
 Layout
 ~~~~~~
 
-The follower is drawn at the node pitch of 29.7 µm and is 14.02 µm tall, so it covers 416.45 µm², the bounding box that the lvs check of the sign-off run reports as rnet16_follower.area_um2. In the same run it passes DRC, LVS and extraction. The node of *rnet16 architecture* stacks its parts across this pitch, and 900 µm² at 29.7 µm leaves a node 30.3 µm tall.
+The follower is drawn at the node pitch of 29.7 µm and is 18.72 µm tall, so it covers 562.01 µm², the bounding box that the lvs check of the sign-off run reports as rnet16_follower.area_um2. In the same run it passes DRC, LVS and extraction. The node of *rnet16 architecture* stacks its parts across this pitch, and 900 µm² at 29.7 µm leaves a node 30.3 µm tall.
 
 The floorplan is stated as rows of parts, and one placer (punchgrid/floorplan.py) stacks them and gives every part its position. A row of devices is one diffusion with a dummy at each end, drawn by the primitive library from the kit's device generators.
 
@@ -485,17 +505,17 @@ The floorplan is stated as rows of parts, and one placer (punchgrid/floorplan.py
      - 0.32
      - 29.70
    * - pair and column
-     - native pair, 12 fingers ABBA in its thick-oxide island, and beside it a column of the tail (3 fingers), the mirror's output row and its diode row
-     - 7.66
+     - native pair, 12 fingers ABBA in its thick-oxide island, and beside it a column of the tail (3 fingers), the two rows of the mirror's OUT side and the two rows of its D1 side
+     - 12.66
      - 17.81 and 11.02
    * - first source row
      - current source on F1, 4 fingers in series, and the F1 cascode
      - 1.80
      - 23.89 and 4.31
    * - second source row
-     - current source on F2, drawn with its drain at the left, and the F2 cascode 1 µm further right
+     - the F2 cascode, and the current source on F2, drawn with its drain at the left
      - 1.80
-     - 23.89 and 4.31
+     - 4.31 and 23.89
    * - VDD rail
      - n-well tap strip
      - 0.68
@@ -527,10 +547,303 @@ The rows are 0.3 to 0.78 µm apart. One n-well covers both source rows, the casc
      - 416.45
      - 107.8
      - 26 %
+   * - 4
+     - pair of 60/0.9 µm a side, each mirror device two rows of 0.84/8 µm in the column, the F2 cascode at the left end of its row
+     - 562.01
+     - 182.0
+     - 32 %
 
-The gate areas count the active fingers without dummies (54.0 µm² pair, 33.6 µm² sources, 1.5 µm² cascodes, 6.7 µm² mirror, 12.0 µm² tail). The row follower_area (300 µm²) is not met, and it stays in signoff/pending with 416.45 µm². Two parts limit it. The native pair row takes 136 µm², a third of the cell, and its gate bars and drain bars take 2.66 µm of its 7.66 µm height. The two source rows set the pitch with 23.89 µm each, and at a finger width of 0.84 µm their routing bars take more than half of their 1.8 µm height. At a gate density of one third the devices would fit in 324 µm², so 300 µm² needs a density near 36 % or less gate area, and the offset budget leaves little of the latter (section Offset).
+The gate areas count the active fingers without dummies (108.0 µm² pair, 33.6 µm² sources, 1.5 µm² cascodes, 26.9 µm² mirror, 12.0 µm² tail in attempt 4). The row follower_area (300 µm²) is not met. Attempt 3 was the smallest, but on a new draw of samples it missed the fold and offset rows (section Offset), so the present cell is attempt 4, and the row stays in signoff/pending with both figures. The native pair row now takes 226 µm², 40 % of the cell. At the gate density of attempt 4, 300 µm² holds 96 µm² of gate, about half of what the offset and fold rows need with this circuit.
+
+Resistor half rnet16_hres_half
+------------------------------
+
+Circuit
+~~~~~~~
+
+The horizontal resistor between two nodes is two pass devices in series, one from each node. The right pass device of a node runs from N to MR, the left one from N to ML, and MR of one node abuts ML of its right neighbour, so the two halves of a resistor meet at the cell edge. Each pass device is eight fingers of nfet_03v3_nvt 0.42/0.9 µm in series, and its gate is at VG = N + VGS(Td). Td is the same stack of eight fingers, diode-connected, and it carries the output current of the bias amplifier. At V = 0 each pass device therefore sits at the inversion level of Td, and the resistor follows I = I_Td·tanh(V/2U_T) in weak inversion (*Design and Test of an Optically Configurable Resistive Network*, section 3.1.2). Only in moderate inversion does it stay within 10 % of its small-signal value over 50 mV, which is why Td carries 50 nA.
+
+The bias amplifier is a symmetric OTA. Its native pair has N at the + input and X at the − input, and its tail is a leg on the IREFR line. The drain of each pair device is a PMOS diode, P1 and P2. P1 is mirrored into VG, P2 into Q, and Q is the diode of an NMOS mirror whose output is X. Td lies between VG and X, and X is the − input, so the loop holds X at N and VG at N + VGS(Td). Each branch carries half of the 100 nA tail, so Td carries 50 nA. X is not N itself, because the branch current would otherwise flow into the node. The sizes were chosen from schematic sweeps at the five corners for the VDS margins at the ends of the input range. The tail limits at N = 0.20 V at ss_cold, the pair at 0.40 V at sf_cold, and the PMOS diodes at fs_hot, where their VSG comes near 4 U_T.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 14 10 32
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - In series
+     - Net
+   * - pass devices, left and right
+     - nfet_03v3_nvt
+     - 0.42/0.9
+     - 8
+     - N to ML and N to MR, gate VG
+   * - Td
+     - nfet_03v3_nvt
+     - 0.42/0.9
+     - 8
+     - VG to X, gate VG
+   * - input pair, each side
+     - nfet_03v3_nvt
+     - 0.55/0.9
+     - 1
+     - gates N and X, drains P1 and P2, source T
+   * - PMOS loads and mirrors, four
+     - pfet_01v8_lvt
+     - 2/1.75
+     - 1
+     - diodes P1 and P2, outputs VG and Q
+   * - NMOS mirror, two
+     - nfet_01v8_lvt
+     - 0.42/4
+     - 1
+     - diode Q, output X
+   * - tail
+     - nfet_01v8_lvt
+     - 1/2
+     - 1
+     - T, gate IREFR
+   * - HOFF switch
+     - nfet_01v8_lvt
+     - 0.42/0.5
+     - 1
+     - VG to VSS, gate HOFF
+
+HOFF turns the resistor off for the calibration. The switch in the half pulls VG to VSS, and a switch of the same size in rnet16_bias pulls the IREFR line to VSS, so the tails of all halves stop. The reference source then flows into that switch.
+
+Cell pins
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.2 V, metal-1 rail over the n-well tap at the bottom edge, under the loads
+   * - VSS
+     - supply
+     - ground and the substrate, metal-1 rail at the top edge
+   * - N
+     - input
+     - node voltage, 0.20 to 0.40 V, on metal 3
+   * - ML, MR
+     - inout
+     - ends of the left and right pass devices, on metal 3 at 7.2 µm at the left and right cell edges
+   * - IREFR
+     - input
+     - tail gate line from rnet16_bias, metal 3 at 0.9 µm across the cell
+   * - HOFF
+     - input
+     - resistor off, active high, metal 3 at 1.6 µm across the cell
+
+X carries a label on metal in the layout, so that the benches probe it in the extracted netlist as in the schematic.
+
+Figures
+~~~~~~~
+
+The hres bench holds two halves on one rnet16_bias, with their nodes at 0.30 V ± V/2 and a 0 V source between MR of the left half and ML of the right half. It sweeps V from −50 to +50 mV in 1 mV steps, once normally and once with HOFF at the supply, and punchgrid/hres.py turns the two sweeps into the figures. R0 is the slope over the two points next to 0 V. r_dev_pct is the largest deviation of V/I from R0, and r_inc_dev_pct that of the slope between neighbouring points. The off share is the current with HOFF asserted over the normal current at ±50 mV, the larger of both signs. The headroom bench headroom_hres holds one half on the bias cell with N swept from 0.20 to 0.40 V, gives the half its own supply source, and judges X − N and the VDS margins of the amplifier and the bias cell with the headroom script. The two pass devices and Td are left out of the margins (``--triode n:ml --triode n:mr --triode vg:x``). The pass devices run in triode by design. Td is a diode-connected native stack whose threshold is near zero, so at ff_hot its VDS = VGS lies below its overdrive plus 50 mV by construction, and the hres rows judge it instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 10 11 9 10 11 30
+
+   * - Corner
+     - R0 (MΩ)
+     - V/I deviation (%)
+     - dV/dI deviation (%)
+     - Off share (%)
+     - X − N worst (mV)
+     - Supply of one half (nA)
+     - Margin (mV) and limiting device
+   * - tt
+     - 2.18
+     - 4.01
+     - 13.27
+     - 0.00
+     - 2.93
+     - 193.09 to 200.80
+     - 99.45, NMOS mirror output at N = 0.20 V
+   * - ss_cold
+     - 2.16
+     - 6.48
+     - 22.11
+     - 0.00
+     - 3.22
+     - 167.85 to 178.85
+     - 25.16, tail at N = 0.20 V
+   * - ff_hot
+     - 1.91
+     - 2.20
+     - 7.25
+     - 0.02
+     - 2.75
+     - 212.09 to 218.81
+     - 73.90, PMOS diode P1
+   * - sf_cold
+     - 1.87
+     - 6.56
+     - 22.28
+     - 0.00
+     - 3.74
+     - 182.66 to 191.19
+     - 24.47, input device on N at N = 0.40 V
+   * - fs_hot
+     - 2.35
+     - 2.71
+     - 8.93
+     - 0.00
+     - 2.71
+     - 204.46 to 211.53
+     - 13.91, PMOS diode P1
+
+hres_linearity is met at every corner, with 6.56 % at sf_cold the worst. The stretch row on the incremental deviation is missed at ss_cold and sf_cold, as the plan's second review found for this bias current.
+
+The plan's 190 to 250 nA per half, from the second review's runs of the symmetric OTA, hold at tt, ff_hot, sf_cold and fs_hot. At ss_cold the half draws 167.85 to 178.85 nA, below the plan's 190 nA, because its PMOS mirror outputs sit at a smaller VSD than their diodes there.
+
+R0 was also taken as the difference of two operating points at V = −1 and +1 mV on the same extracted netlist (``signoff sim signoff/studies.toml hres_r0 -j 5``, benches/hres_r0.sp). It gave 2.183, 2.164, 1.911, 1.874 and 2.354 MΩ at tt, ss_cold, ff_hot, sf_cold and fs_hot, equal to the bench's R0 to the printed digits.
+
+For a hand value of r_dev_pct, the EKV model writes the current of each pass device as I_S·[F(q + v_D) − F(q + v_S)] with F(v) = ln²(1 + e^(v/2)), the voltages in units of U_T and q the same for the pass device and for Td. Td then gives I_Td = I_S·F(q), and the two halves in series give R0 = 2U_T/(I_S·F′(q)), so R0·I_Td/(2U_T) = F(q)/F′(q). A schematic operating point at tt (I_Td = 50.14 nA, R0 = 2.183 MΩ, U_T = 25.86 mV) gives F/F′ = 2.12, so q = 3.11 (an inversion coefficient of 3.05). Solving the two devices for the voltage of their midpoint at V = +50 mV gives a V/I deviation of 4.49 %, against 4.01 % from the bench at +50 mV. The weak-inversion formula would give 29.3 %.
+
+Bias current range
+~~~~~~~~~~~~~~~~~~
+
+The calibration lowers IREFR. ``signoff sim signoff/rnet16.toml hres headroom_hres --at irefr=...`` was run at 3, 6.25, 12.5, 25, 50, 62.5 and 75 nA on the extracted netlists at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 20 20 30
+
+   * - IREFR (nA)
+     - R0 at tt (MΩ)
+     - V/I deviation, worst (%)
+     - X − N, worst (mV)
+     - Margin, worst (mV)
+   * - 3
+     - 26.37
+     - 23.97 at ss_cold
+     - 8.96 at fs_hot
+     - −111.7 at fs_hot
+   * - 6.25
+     - 16.02
+     - 20.39 at ss_cold
+     - 5.59 at fs_hot
+     - −100.1 at fs_hot
+   * - 12.5
+     - 9.67
+     - 17.17 at ss_cold
+     - 3.97 at fs_hot
+     - −82.18 at fs_hot
+   * - 25
+     - 5.80
+     - 13.78 at ss_cold
+     - 3.69 at sf_cold
+     - −56.51 at fs_hot
+   * - 50
+     - 3.51
+     - 10.08 at ss_cold
+     - 3.79 at sf_cold
+     - −24.00 at fs_hot
+   * - 62.5
+     - 3.00
+     - 8.88 at ss_cold
+     - 3.79 at sf_cold
+     - −12.35 at fs_hot
+   * - 75
+     - 2.65
+     - 7.92 at ss_cold
+     - 3.78 at sf_cold
+     - −2.43 at fs_hot
+   * - 100
+     - 2.18
+     - 6.56 at sf_cold
+     - 3.74 at sf_cold
+     - 13.91 at fs_hot
+
+The cell is specified from 12.5 to 100 nA of IREFR. Over that range X follows N within 3.97 mV at every corner, R0 rises as IREFR falls, and HOFF leaves at most 0.04 % of the current. The linearity rows hold at 100 nA only, and below about 80 nA the PMOS diodes P1 and P2 fall below 4 U_T at fs_hot and ff_hot, where the margin row is missed. Below 12.5 nA X departs from N by more than 5 mV at fs_hot. The current that the calibration of *rnet16 architecture* needs is not yet fixed and is listed as open.
+
+Layout
+~~~~~~
+
+The half is drawn at the node pitch of 29.7 µm and is 8.85 µm tall, 266.56 µm² as the sign-off run reports it. In the same run it passes DRC, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 12 12
+
+   * - Row, from the bottom
+     - Parts, from the left
+     - Height (µm)
+     - Width (µm)
+   * - VDD rail
+     - n-well tap strip under the loads
+     - 0.68
+     - 13.82
+   * - loads
+     - the two PMOS mirrors P1 to VG and P2 to Q in one n-well, the NMOS mirror and the HOFF switch
+     - 2.96
+     - 29.45
+   * - inner resistor row
+     - the N ends of the three stacks (four fingers each), and the tail
+     - 1.87
+     - 29.31
+   * - outer resistor row
+     - the ML, VG and MR ends of the three stacks (four fingers each), and the native pair
+     - 1.42
+     - 29.42
+   * - VSS rail
+     - substrate tap strip
+     - 0.32
+     - 29.70
+
+Each resistor row is one matched row of the primitive matched_pair in its three-device form with Td in the centre and a dummy at each end. The three devices share no source or drain net, so each has its own diffusion, with the cuts between them spaced by the thick-oxide diffusion rule. Each stack of eight fingers turns between the two rows on a metal-2 riser. The native devices lie in one thick-oxide region. VG reaches the gate bars of both rows at their ends on metal 1, and the cell routes as the follower does, vertically on metal 2 and horizontally on metal 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 54 14 12 12
+
+   * - Attempt
+     - Layout
+     - Area (µm²)
+     - Gate (µm²)
+     - Gate density
+   * - 1
+     - pair 0.42/0.9 µm, tail 0.42/4 µm, loads 2/1.5 µm, three bands of devices
+     - 245.29
+     - 27.1
+     - 11 %
+   * - 2
+     - pair 0.55/0.9 µm, tail 1/2 µm, loads 2/1.75 µm, the HOFF switch moved to the load row
+     - 266.56
+     - 29.6
+     - 11 %
+
+The first attempt missed the amplifier's margin row at ss_cold (−45.56 mV, the tail at N = 0.20 V) and at ff_hot, so its devices were resized. The row hres_half_area (120 µm²) is not met, and it stays in signoff/pending with 266.56 µm². Three bands are needed. The stacks of Td and the pass devices need two rows of 18.19 µm, because 24 fingers of 0.9 µm and their cuts would be 32.5 µm long in one row, and the four PMOS loads do not fit beside them in the 11 µm that remains. Three bands with their rails take 8.85 µm at this pitch, and the fingers of 0.42 µm width carry little gate in their rows.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Patch, applied to a copy
+     - Fails
+   * - centre_device_open
+     - tests/faults/centre_device_open.patch erases the diffusion contacts of Td's drain strip in the outer resistor row
+     - lvs of rnet16_hres_half, and hres_r0, which falls to 0.16 to 0.35 MΩ because VG rises to the supply
+   * - hres_missized
+     - tests/faults/hres_missized.patch draws the four fingers of the left pass device in each resistor row 0.5 µm wide in the layout only
+     - lvs of rnet16_hres_half
+
+With Td open the pass devices run in strong inversion and the resistor is nearly linear, so the linearity row does not catch this fault. The row hres_r0 (1 to 4 MΩ) does.
 
 Open items
-~~~~~~~~~~
+----------
 
-The area row follower_area is missed at 416.45 µm² against 300 µm² (section Layout), and the node area row stays open until rnet16_node is drawn. The stretch row follower_offset is missed by every figure of section Offset. The binding offset budget is met by 0.08 mV on the 30 fixed samples. Both open rows are listed in signoff/pending.
+The area row follower_area is missed at 562.01 µm² against 300 µm² (section Layout of the follower), and hres_half_area at 266.56 µm² against 120 µm² (section Layout of the resistor half). The node area row stays open until rnet16_node is drawn. The follower and the resistor half already take 828.57 µm² of the node's 900 µm², so the node row is out of reach unless the input stage and the ROM fit in about 70 µm² or a part shrinks. The stretch row hres_linearity_incremental is missed at 22.28 %. The follower's 30 fixed samples lie low against the hand estimate, and the stretch row follower_offset holds on them and on 100 samples but not by the hand estimate. The resistor half is specified down to 12.5 nA of IREFR, and the current that the calibration needs is not fixed yet. The open rows are listed in signoff/pending.
