@@ -1,5 +1,6 @@
 import dataclasses
 
+from .layout import Cell
 from .magic import Rect
 
 # metal rules in nm
@@ -43,6 +44,14 @@ def place(cell, rows, x=0, y=0):
             left += part.primitive.width_nm
         bottom += max(part.primitive.height_nm for part in row.parts)
     return placed, bottom
+
+
+def heights(name, rows):
+    """Bottom of every part and the top of the last row, for a cell that another cell abuts row by row."""
+    placed, top = place(Cell(name), rows)
+    found = {key: part.y for key, part in placed.items()}
+    found["top"] = top
+    return found
 
 
 def tracks(names, bottom):

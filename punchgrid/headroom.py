@@ -270,6 +270,30 @@ def parse_number(text, where):
     return value
 
 
+def read_wrdata(path, header, what, error=None):
+    """Rows of every block of an ngspice wrdata file, as [(where of its header, [(numbers, where)])]."""
+    error = error or HeadroomError
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise error(f"cannot read the {what} {path}: {problem.strerror}") from None
+    blocks = []
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{path}:{number}"
+        words = line.split()
+        if words == header:
+            blocks.append((where, []))
+            continue
+        if not blocks:
+            raise error(f"{where}: a line before the header '{' '.join(header)}'")
+        if len(words) != len(header):
+            raise error(f"{where}: unparsed line: {line.strip()}")
+        blocks[-1][1].append((tuple(parse_number(word, where) for word in words), where))
+    if not blocks:
+        raise error(f"{path}: no header '{' '.join(header)}'")
+    return blocks
+
+
 def read_points(text, log, quantities=QUANTITIES):
     """Operating points of the log as [(label, {device name: Reading})], in the order run."""
     lines = text.splitlines()

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .headroom import HeadroomError, parse_number
+from .headroom import HeadroomError, read_wrdata
 
 SWEEPS = "hres.txt"
 HEADER = ["v-sweep", "v(na)", "v(nb)", "i(vmid)"]
@@ -52,30 +52,16 @@ def quotient(top, bottom, what):
 
 def read_blocks(path):
     """Points of both sweeps in the file, as [[Point]]."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise HresError(f"cannot read the sweeps {path}: {error.strerror}") from None
     blocks = []
     headers = []
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{path}:{number}"
-        words = line.split()
-        if words == HEADER:
-            blocks.append([])
-            headers.append(where)
-            continue
-        if not blocks:
-            raise HresError(f"{where}: a line before the header '{' '.join(HEADER)}'")
-        if len(words) != len(HEADER):
-            raise HresError(f"{where}: unparsed line: {line.strip()}")
-        _, high, low, amps = (parse_number(word, where) for word in words)
-        volts = finite(high - low, f"{where}: V")
-        if blocks[-1] and volts <= blocks[-1][-1].volts:
-            raise HresError(f"{where}: V does not increase")
-        blocks[-1].append(Point(volts, amps, where))
-    if not blocks:
-        raise HresError(f"{path}: no header '{' '.join(HEADER)}'")
+    for header, rows in read_wrdata(path, HEADER, "sweeps", HresError):
+        blocks.append([])
+        headers.append(header)
+        for (_, high, low, amps), where in rows:
+            volts = finite(high - low, f"{where}: V")
+            if blocks[-1] and volts <= blocks[-1][-1].volts:
+                raise HresError(f"{where}: V does not increase")
+            blocks[-1].append(Point(volts, amps, where))
     for header, block in zip(headers, blocks):
         if len(block) < 3:
             raise HresError(f"{header}: a sweep with {len(block)} rows, fewer than three")

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .headroom import HeadroomError, parse_number
+from .headroom import HeadroomError, parse_number, read_wrdata
 
 WAVEFORMS = "step.txt"
 HEADER = ["time", "v(n)", "v(out)"]
@@ -27,27 +27,13 @@ class Step:
 
 def read_blocks(path):
     """Samples of every transient in the file, as [[(time, input, output)]]."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StepError(f"cannot read the waveforms {path}: {error.strerror}") from None
     blocks = []
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{path}:{number}"
-        words = line.split()
-        if words == HEADER:
-            blocks.append([])
-            continue
-        if not blocks:
-            raise StepError(f"{where}: a line before the header '{' '.join(HEADER)}'")
-        if len(words) != len(HEADER):
-            raise StepError(f"{where}: unparsed line: {line.strip()}")
-        sample = tuple(parse_number(word, where) for word in words)
-        if blocks[-1] and sample[0] <= blocks[-1][-1][0]:
-            raise StepError(f"{where}: the time does not increase")
-        blocks[-1].append(sample)
-    if not blocks:
-        raise StepError(f"{path}: no header '{' '.join(HEADER)}'")
+    for _, rows in read_wrdata(path, HEADER, "waveforms", StepError):
+        blocks.append([])
+        for sample, where in rows:
+            if blocks[-1] and sample[0] <= blocks[-1][-1][0]:
+                raise StepError(f"{where}: the time does not increase")
+            blocks[-1].append(sample)
     if any(len(block) < 2 for block in blocks):
         raise StepError(f"{path}: a transient with fewer than two samples")
     ends = {block[-1][0] for block in blocks}

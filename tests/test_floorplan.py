@@ -1,7 +1,7 @@
 import pytest
 
 from punchgrid.devices import ParameterError
-from punchgrid.floorplan import M2_SPACE, M3_SPACE, TRACK_LEAST, Part, Router, Row, place
+from punchgrid.floorplan import M2_SPACE, M3_SPACE, TRACK_LEAST, Part, Router, Row, heights, place
 from punchgrid.layout import Cell
 from punchgrid.magic import Rect
 from punchgrid.primitives.guard_ring import tap_strip
@@ -158,3 +158,10 @@ def test_label_names_a_net_without_a_port():
     lines = cell.tcl().splitlines()
     assert "label X c m3" in lines
     assert not any(line.startswith("pg_port X") for line in lines)
+
+
+def test_heights_give_every_part_and_the_top():
+    low, high = strip(3), strip(5)
+    rows = [Row((Part("a", low),)), Row((Part("b", high),), gap=300)]
+    found = heights("top", rows)
+    assert found == {"a": 0, "b": low.height_nm + 300, "top": low.height_nm + 300 + high.height_nm}

@@ -1,4 +1,5 @@
 from ..floorplan import M2_PAD_HALF, Part, Router, Row, place
+from ..floorplan import heights as floorplan_heights
 from ..layout import Cell
 from ..magic import Rect
 from ..primitives.guard_ring import tap_strip
@@ -53,10 +54,7 @@ def floorplan(parts):
 
 def heights():
     """Heights of the rows of the resistor half, which the bias cell shares so that the two abut."""
-    placed, top = place(Cell(NAME), floorplan(primitives()))
-    found = {key: part.y for key, part in placed.items()}
-    found["top"] = top
-    return found
+    return floorplan_heights(NAME, floorplan(primitives()))
 
 
 def resistor():
