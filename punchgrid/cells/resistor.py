@@ -13,6 +13,8 @@ LOAD_GAP = 200
 WELL_GAP = 600
 ISLAND_GAP = 900
 SWITCH_GAP = 200
+# the pair and the tail sit further right than the island gap needs, so that their risers clear each other
+# and the mirror's riser to X
 PAIR_SHIFT = 1010
 TAIL_SHIFT = 900
 EDGE = 200
