@@ -27,6 +27,16 @@ class Placed:
         return (self.x, self.y, self.x + self.primitive.width_nm, self.y + self.primitive.height_nm)
 
 
+@dataclasses.dataclass
+class Subcell:
+    """A cell that its own Magic run saves, placed by a cell one level up without being drawn again."""
+    name: str
+    width_nm: int
+    height_nm: int
+    pins: dict
+    tcl: str = ""
+
+
 class Cell:
     def __init__(self, name):
         self.name = name
@@ -83,3 +93,12 @@ class Cell:
     def bounding_box(self):
         boxes = [placed.box for placed in self.placed] + [(r.x0, r.y0, r.x1, r.y1) for r in self.rects]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def as_subcell(self):
+        x0, y0, x1, y1 = self.bounding_box()
+        if (x0, y0) != (0, 0):
+            raise ValueError(f"{self.name} starts at {x0}, {y0} and not at the origin")
+        pins = {}
+        for name, rect in self.ports:
+            pins.setdefault(name, []).append(rect)
+        return Subcell(self.name, x1, y1, pins)

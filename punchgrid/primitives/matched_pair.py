@@ -54,6 +54,7 @@ class Primitive:
     pins: dict
     fingers: list = dataclasses.field(default_factory=list)
     inner: tuple = None
+    diffusion: tuple = None
 
     @property
     def size_um(self):

@@ -1,0 +1,1 @@
+{% include "matched_pair.spice.j2" %}
