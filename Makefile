@@ -69,6 +69,9 @@ build/mag/%.mag: build/tcl/%.tcl
 	@awk "$$MAGIC_ERRORS" build/log/magic/$*.log || { echo "$*: errors in build/log/magic/$*.log"; exit 1; }
 	@test $@ -nt $< || { echo "$*: magic wrote no new $@, see build/log/magic/$*.log"; exit 1; }
 
+# the test arrays place the node ROM that its own script saves
+build/mag/rnet16_rom_checker.mag build/mag/rnet16_rom_inverse.mag: build/mag/rnet16_rom.mag
+
 unit: install
 	$(PYTHON) -m pytest -q tests
 

@@ -1,7 +1,10 @@
 import argparse
 import pathlib
 
-from .cells import bias, examples, follower, resistor
+import sys
+
+from .cells import bias, examples, follower, resistor, rom
+from .codes import CodeTableError
 
 CELLS = {
     "rnet16_bias": bias.bias,
@@ -11,6 +14,10 @@ CELLS = {
     "guard_ring_example": examples.guard_ring_example,
     "ratio_mirror_example": examples.ratio_mirror_example,
     "centre_apart_example": examples.centre_apart_example,
+    "rnet16_rom": rom.rom,
+    "rnet16_rom_checker": rom.checker,
+    "rnet16_rom_inverse": rom.inverse,
+    "rom_bit_example": rom.rom_bit_example,
 }
 
 
@@ -32,8 +39,13 @@ def main():
     if args.list:
         print("\n".join(CELLS))
         return
-    render(args.out)
+    try:
+        render(args.out)
+    except CodeTableError as error:
+        print(f"python -m punchgrid.build: {error}; nothing is built from this table", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
