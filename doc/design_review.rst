@@ -1,9 +1,9 @@
 Design review
 =============
 
-This release of rnet16 contains the follower rnet16_follower, the resistor half rnet16_hres_half with its bias amplifier, the bias cell rnet16_bias and three layout primitives, matched_pair, ratio_mirror and guard_ring, with their example cells matched_pair_example, centre_apart_example, ratio_mirror_example and guard_ring_example. The follower is a folded-cascode amplifier with a native input pair, and the resistor half two native pass devices whose gates a symmetric OTA holds at N + VGS(Td). Their tail, source and cascode gates are lines from the diodes in rnet16_bias.
+This release of rnet16 contains the follower rnet16_follower, the resistor half rnet16_hres_half with its bias amplifier, the bias cell rnet16_bias, the node ROM rnet16_rom with its test arrays rnet16_rom_checker and rnet16_rom_inverse, and four layout primitives, matched_pair, ratio_mirror, guard_ring and rom_bit, with their example cells matched_pair_example, centre_apart_example, ratio_mirror_example, guard_ring_example and rom_bit_example. The follower is a folded-cascode amplifier with a native input pair, and the resistor half two native pass devices whose gates a symmetric OTA holds at N + VGS(Td). Their tail, source and cascode gates are lines from the diodes in rnet16_bias.
 
-The input stage, the bias mirrors, the ROM, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
+The input stage, the bias mirrors, the node, the network with its builds and the calibration are not built yet. Their rows are open items in signoff/pending.
 
 Findings
 --------
@@ -61,7 +61,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - An off pfet_01v8_lvt of 0.42/0.35 µm leaked 258 nA at ff_hot and 440 nA at fs_hot. Four ROM bits then drew 1.5 µA at ff_hot and 2.6 µA at fs_hot per node after the read.
      - Serious
      - Every PMOS that can sit off with the full supply across it has L of at least 1 µm, which gives 34 nA for four bits at fs_hot. The supply bench measures after the read cycle.
-     - Not built yet. The ROM will be covered by the supply bench at every corner, row node_current.
+     - Every p-channel device of rnet16_rom is 2 µm long (unit test test_every_pfet_of_the_rom_is_long). Bench rom_pattern in the sign-off run measures the supply current of one node ROM after its read cycle at the five corners, at -40 and 85 °C and at 1.14 and 1.26 V, row rom_current (at most 35 nA): 13.05 nA worst, with four contacts at fs_hot, 85 °C and 1.26 V. A hand count of eight off p-channel devices gives 12.77 nA against 12.78 nA at 1.14 V (doc/rnet16.rst, section ROM rnet16_rom). The node's whole current will be held by the supply bench, row node_current, once rnet16_short is built.
    * - 8
      - Codes fixed in contacts
      - A build of rnet16 holds one code per node, but the range, offset and supply rows need every node at the largest or at the smallest G.
@@ -132,7 +132,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan, and nothing was simulated for them. Each concerns a part that is not built yet, so each row gives the rule that the part will follow. Every case is an open item in signoff/pending under the keys given.
+These cases were found by reading the plan, and nothing was simulated for them. Each row gives the rule that the parts follow, and the open items that remain in signoff/pending under the keys given. Case 3 is built for the test arrays and stays open for rnet16.
 
 .. list-table::
    :header-rows: 1
@@ -153,4 +153,4 @@ These cases were found by reading the plan, and nothing was simulated for them. 
    * - 3
      - The ROM rows can pass a latch that can be written in one direction only, because every latch starts from the state that the simulator picks, and that state can already be the expected bit.
      - Both ROM benches start every latch at the complement of its expected bit by initial conditions, confirm that state before the read cycle, and then read.
-     - rnet16:spec:rom_read, rnet16:spec:rom_pattern, punchgrid:cell:rnet16_rom_checker
+     - rnet16:spec:rom_read. The rule is built for rom_pattern: its deck sets every latch output to the complement of its bit, and its script fails the run when a latch is not at that complement at 0.9 µs (unit tests test_latch_not_at_its_complement and test_many_latches_not_at_their_complement). In the sign-off run every latch of both arrays was written, half high by the read and half low by the precharge, with 0 wrong bits at all 20 conditions.

@@ -3,7 +3,7 @@ rnet16
 
 rnet16 is a one-dimensional resistive smoothing network of 16 nodes on sky130A, supplied from 1.2 V. Every node drives its input S onto the node net N through a transconductance stage of conductance G, joins its two neighbours through transistor resistors R, and buffers N to its output through a unity-gain follower. Each output is a local average of the inputs over a characteristic length of L = 1/sqrt(R·G) nodes (*Design and Test of an Optically Configurable Resistive Network*, section 1.2.2). A 4-bit code per node, held in a contact-programmed ROM, switches the legs of the node's bias mirrors and so sets G node by node.
 
-This release contains the follower rnet16_follower, the horizontal-resistor half rnet16_hres_half and the bias cell rnet16_bias, which holds the bias of both. The other cells of the node and the network are not built yet.
+This release contains the follower rnet16_follower, the horizontal-resistor half rnet16_hres_half, the bias cell rnet16_bias, which holds the bias of both, and the node ROM rnet16_rom with its two test arrays. The input stage, the bias mirrors, the node and the network are not built yet.
 
 Pins
 ----
@@ -48,7 +48,7 @@ The reference currents are supplied from outside the block, and each enters one 
 Specification
 -------------
 
-Every row must hold on the extracted netlist at every corner, and the row follower_margin_ff_low_supply at the ff_hot corner with the supply at 1.14 V. The rows down to rom_pattern come from the locked limits file signoff/rnet16.limits.toml, and the follower and resistor rows below them are the project's own, in signoff/rnet16.toml. Stretch rows are measured and printed, but gate nothing. The figures come from ``signoff run signoff/rnet16.toml`` on the extracted netlists of rnet16_bias, rnet16_follower and rnet16_hres_half (the sign-off run below), with 30 mismatch samples and the seeds 1 to 30 where a row has samples.
+Every row must hold on the extracted netlist at every corner, and the row follower_margin_ff_low_supply at the ff_hot corner with the supply at 1.14 V. The rows down to rom_pattern come from the locked limits file signoff/rnet16.limits.toml, and the follower, resistor and ROM rows below them are the project's own, in signoff/rnet16.toml. Stretch rows are measured and printed, but gate nothing. The figures come from ``signoff run signoff/rnet16.toml`` on the extracted netlists of rnet16_bias, rnet16_follower, rnet16_hres_half, rnet16_rom and its test arrays (the sign-off run below), with 30 mismatch samples and the seeds 1 to 30 where a row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - rnet16_node.area_um2
      - at most 900 µm²
      - bounding box of the node cell
-     - open, because rnet16_node has no layout yet. The follower and the resistor half take 828.57 µm² of it.
+     - open, because rnet16_node has no layout yet. The follower, the resistor half and the ROM take 893.32 µm² of it.
    * - node_area_stretch (stretch)
      - rnet16_node.area_um2
      - at most 500 µm²
@@ -103,12 +103,12 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - rom.read_errors
      - 0
      - bits of rnet16 that read other than their contacts after one read cycle, at -40 and 85 °C and at 1.14 and 1.26 V on every corner
-     - open, because the ROM, rnet16 and the rom bench are not built yet. The bench must start every latch at the complement of its bit.
+     - open, because rnet16 and the rom bench are not built yet. The bench will start every latch at the complement of its bit, as rom_pattern does.
    * - rom_pattern
      - rom_pattern.read_errors
      - 0
      - the same for the checkerboard and inverse-checkerboard arrays of 16 × 4 bits
-     - open, because the test arrays and the rom_pattern bench are not built yet. The same start from the complement applies.
+     - met, 0 at every corner and condition, each latch started at the complement of its bit
    * - follower_tracking
      - headroom_follower.out_minus_in_mv
      - at most 5 mV
@@ -179,6 +179,16 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - at most 120 µm²
      - bounding box of the resistor half
      - missed, 266.56 µm² (section Resistor half)
+   * - rom_current
+     - rom_pattern.rom_current_na
+     - at most 35 nA
+     - supply current of one node ROM after its read cycle, the larger of the ROMs with four contacts and with none, at -40 and 85 °C and at 1.14 and 1.26 V on every corner
+     - met, 13.05 nA worst at fs_hot, 85 °C and 1.26 V
+   * - rom_area
+     - rnet16_rom.area_um2
+     - at most 80 µm²
+     - bounding box of the node ROM
+     - met, 64.75 µm²
 
 The VDS margin of a device is its VDS minus what it needs, which is 4 U_T below threshold, and the larger of 4 U_T and the overdrive plus 50 mV above threshold. Fingers in series are judged as one stack from end to end, with the overdrive of the finger at the source end. The headroom bench evaluates the margin at 11 input voltages from 0.20 to 0.40 V.
 
@@ -843,7 +853,177 @@ Planted faults
 
 With Td open the pass devices run in strong inversion and the resistor is nearly linear, so the linearity row does not catch this fault. The row hres_r0 (1 to 4 MΩ) does.
 
+ROM rnet16_rom
+--------------
+
+Circuit
+~~~~~~~
+
+The node ROM holds four bits, and its latch outputs CODE0 to CODE3 are the node's code lines, bit 0 for the smallest leg. Each bit is a bit line BL with a precharge device, a pull-down and a latch. The latch is BL itself, with an inverter that drives CODE from BL and a keeper that drives BL back from CODE. The keeper's n-channel side has a clock device in series whose gate is PRE_N, so the keeper cannot hold BL low while PRE_N is low.
+
+A read cycle has two steps. With PRE_N low the precharge device pulls BL to VDD, and CODE falls to 0, because nothing holds BL low against it. With READ high the pull-down of the bit conducts. It reaches BL only through the programming contact, which is a metal-1 contact (mcon) between its raised drain D and BL. A bit with the contact pulls BL low against the keeper's p-channel device, so CODE rises to 1. A bit without it leaves BL and CODE as the precharge set them. After the cycle PRE_N is high and READ low, both devices are off, and the latch holds the bit on leakage alone. A contact stores a 1, and a 1 turns its leg on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 12 12 38
+
+   * - Device
+     - Kind
+     - W/L (µm)
+     - Gate
+     - Between
+   * - precharge
+     - pfet_01v8_lvt
+     - 0.42/2
+     - PRE_N
+     - VDD and BL
+   * - keeper, p side
+     - pfet_01v8_lvt
+     - 0.42/2
+     - CODE
+     - VDD and BL
+   * - inverter, p side
+     - pfet_01v8_lvt
+     - 0.42/2
+     - BL
+     - VDD and CODE
+   * - inverter, n side
+     - nfet_01v8_lvt
+     - 0.42/0.35
+     - BL
+     - CODE and VSS
+   * - keeper, n side
+     - nfet_01v8_lvt
+     - 0.42/0.35
+     - CODE
+     - BL and the clock device
+   * - keeper clock
+     - nfet_01v8_lvt
+     - 0.42/0.35
+     - PRE_N
+     - keeper and VSS
+   * - pull-down (rom_bit)
+     - nfet_01v8_lvt
+     - 0.42/0.4
+     - READ
+     - D and VSS
+
+Each p-channel device can sit off with the full supply across it, the precharge and keeper devices while a 1 is held and the inverter's while a 0 is held. Their length of 2 µm is above the 1 µm that leakage asks for, and it keeps four stored ones under the rom_current row of 35 nA at fs_hot. Eight devices are then off, each leaking 1.60 nA at fs_hot and 1.14 V by the off-leakage table of *rnet16 architecture* (section Node), which gives 12.77 nA by hand against 12.78 nA from the bench at fs_hot, 85 °C and 1.14 V. At ff_hot the hand value is 8 × 0.578 = 4.62 nA against 4.71 nA. The pull-down is 0.4 µm long, not 0.35, so that its gate contact keeps 170 nm from the raised drain.
+
+Cell pins
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground, metal-1 rails along the top and bottom edges
+   * - PRE_N
+     - input
+     - precharge, active low, a metal-2 line at 1.65 µm across both side edges
+   * - READ
+     - input
+     - evaluate, active high, a metal-2 line at 0.49 µm across both side edges
+   * - CODE0 to CODE3
+     - output
+     - latch outputs, bit 0 at the left, on metal 1 at 0.485 µm
+   * - BL0 to BL3
+     - inner
+     - bit lines, on metal 1 at 1.655 µm, the upper side of each programming contact
+   * - D0 to D3
+     - inner
+     - raised drains of the pull-downs, on local interconnect, the lower side of each programming contact
+
+The cell carries no code. The cell one level up draws the contact of every 1 where D and BL cross, so one layout serves every code, and the generator writes the schematic of that cell from the same table with D joined to BL for every 1.
+
+Code tables
+~~~~~~~~~~~
+
+A code table is a file codes/NAME.csv with the header ``node,bit0,bit1,bit2,bit3`` and one row per node in order, for example ``5,1,0,1,0``, bit 0 first. A 1 is a contact. The build refuses a table that is missing, has a row too many or too few, a row of another length, a field other than 0 or 1, a node number out of order or a blank line, and it prints the file and the line and builds nothing. codes/rnet16_rom_checker.csv holds the checkerboard (bit b of node n is (n + b) mod 2) and codes/rnet16_rom_inverse.csv its inverse.
+
+Read cycle
+~~~~~~~~~~
+
+The read timing is fixed once for every bench. PRE_N is low from 1.0 to 2.0 µs and READ is high from 3.0 to 4.0 µs, each edge taking 10 ns. PRE_N and READ must never be asserted together, because the precharge and a programmed pull-down would then conduct in series. In the rom_pattern bench every latch crossed half the supply within 12.5 ns of the start of the edge that writes it, at every corner and condition (figure slowest_write_ns, largest at ss_cold with -40 °C and 1.14 V, from ``signoff sim signoff/rnet16.toml rom_pattern`` on the extracted netlists), so each step of 1 µs has about 80 times the time it needs.
+
+Test arrays and figures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+rnet16_rom_checker and rnet16_rom_inverse are 16 node ROMs side by side at the node pitch, with the contacts of their tables. Both pass DRC, LVS and extraction in the sign-off run, and LVS compares their contents because the schematic comes from the same table. The bench rom_pattern (benches/rom_pattern.sp, generated by ``python3 -m punchgrid.rom deck`` from the two tables) runs one read cycle on both arrays and on two single node ROMs, one with all four contacts and one with none. Every latch output starts at the complement of its table bit by an initial condition, and the script ``python3 -m punchgrid.rom post`` fails the run unless every latch is at that complement at 0.9 µs, before the precharge. It reads every latch at 9 µs, where a 1 must be at least 0.9 VDD and a 0 at most 0.1 VDD, and counts the bits that differ from the tables as read_errors. The supply current of each single ROM is averaged from 9 to 10 µs, and rom_current_na is the larger of the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Row
+     - Limit
+     - Result
+     - Worst condition
+   * - rom_pattern
+     - 0 wrong bits
+     - 0 at all 20 conditions
+     - none
+   * - rom_current
+     - at most 35 nA
+     - 13.05 nA
+     - fs_hot, 85 °C, 1.26 V
+   * - rom_area
+     - at most 80 µm²
+     - 64.75 µm²
+     -
+
+The figures come from the sign-off run on the extracted netlists, at the five corners with the temperatures -40 and 85 °C and the supplies 1.14 and 1.26 V. The single ROM with four contacts draws the larger current at every condition, and at the cold conditions both draw under 0.03 nA.
+
+Layout
+~~~~~~
+
+The ROM is drawn at the node pitch of 29.7 µm and is 2.18 µm tall, 64.75 µm², with 12.5 µm² of gate (19 %). It is laid out like a standard-cell row. The n-channel devices lie in one row and the p-channel devices in one n-well above them, and the gates that the two rows share join across the gap in poly, like those of an inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 54 20
+
+   * - Row, from the bottom
+     - Contents
+     - Height (µm)
+   * - VSS rail
+     - metal 1, over the ends of the source strips
+     - 0 to 0.23
+   * - n-channel row
+     - per bit from the outside in, the inverter, the pull-down (rom_bit) and the keeper with its clock device, with CODE on metal 1 above it
+     - 0.2 to 0.62
+   * - contact row
+     - every poly contact, with the mcon and via1 that take PRE_N and READ up to metal 2
+     - 0.89 to 1.06
+   * - p-channel row
+     - one diffusion for each pair of bits (CODE, VDD, BL, VDD, BL, VDD, CODE) with the two precharge gates on one poly contact under the middle strip, and BL on metal 1 above it
+     - 1.45 to 1.87
+   * - VDD rail
+     - metal 1 and the top of the n-well
+     - 1.91 to 2.18
+
+An n-well tap and a substrate tap stand between the two pairs of bits, so no diffusion is more than 15 µm from a tap of the cell. The raised drain of each pull-down runs on local interconnect up under its bit line, where the contact site is. The example cell rom_bit_example holds two rom_bit primitives on one bit line in a substrate ring, the left one with its contact and the right one without, and it passes DRC and LVS in the sign-off run.
+
+Planted fault
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Patch, applied to a copy
+     - Fails
+   * - rom_contact_moved
+     - tests/faults/rom_contact_moved.patch draws the contact of bit 1 of node 0 of rnet16_rom_checker on bit 0, in the layout only
+     - lvs of rnet16_rom_checker, and rom_pattern, where node 0 reads 1001 for 0101
+
 Open items
 ----------
 
-The area row follower_area is missed at 562.01 µm² against 300 µm² (section Layout of the follower), and hres_half_area at 266.56 µm² against 120 µm² (section Layout of the resistor half). The node area row stays open until rnet16_node is drawn. The follower and the resistor half already take 828.57 µm² of the node's 900 µm², so the node row is out of reach unless the input stage and the ROM fit in about 70 µm² or a part shrinks. The stretch row hres_linearity_incremental is missed at 22.28 %. The follower's 30 fixed samples lie low against the hand estimate, and the stretch row follower_offset holds on them and on 100 samples but not by the hand estimate. The resistor half is specified down to 12.5 nA of IREFR, and the current that the calibration needs is not fixed yet. The open rows are listed in signoff/pending.
+The area row follower_area is missed at 562.01 µm² against 300 µm² (section Layout of the follower), and hres_half_area at 266.56 µm² against 120 µm² (section Layout of the resistor half). The node area row stays open until rnet16_node is drawn. The follower, the resistor half and the ROM already take 893.32 µm² of the node's 900 µm², so the node row is out of reach unless a part shrinks, because the input stage still has to fit. The row rom_read waits for rnet16 and its rom bench. The stretch row hres_linearity_incremental is missed at 22.28 %. The follower's 30 fixed samples lie low against the hand estimate, and the stretch row follower_offset holds on them and on 100 samples but not by the hand estimate. The resistor half is specified down to 12.5 nA of IREFR, and the current that the calibration needs is not fixed yet. The open rows are listed in signoff/pending.

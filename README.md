@@ -34,7 +34,8 @@ The last line that sign-off prints is its verdict. Only SIGNOFF PASS is signed o
 | --- | --- |
 | punchgrid/primitives | layout primitives, each a Python generator with its SPICE template |
 | punchgrid/cells | the cells of the node and the network, composed from the primitives |
-| benches | ngspice decks that sign-off runs |
+| benches | ngspice decks that sign-off runs; rom_pattern.sp is written by `python3 -m punchgrid.rom deck` |
+| codes | ROM code tables, one row a node, bit 0 first |
 | signoff | rnet16.toml, the locked rnet16.limits.toml and the list of open items |
 | tests | unit tests, with their inputs in cases, files from elsewhere in fixtures and planted-fault patches in faults |
 | doc | documents in reStructuredText, among them the design review table |
