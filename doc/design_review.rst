@@ -61,7 +61,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - An off pfet_01v8_lvt of 0.42/0.35 µm leaked 258 nA at ff_hot and 440 nA at fs_hot. Four ROM bits then drew 1.5 µA at ff_hot and 2.6 µA at fs_hot per node after the read.
      - Serious
      - Every PMOS that can sit off with the full supply across it has L of at least 1 µm, which gives 34 nA for four bits at fs_hot. The supply bench measures after the read cycle.
-     - Every p-channel device of rnet16_rom is 2 µm long (unit test test_every_pfet_of_the_rom_is_long). Bench rom_pattern in the sign-off run measures the supply current of one node ROM after its read cycle at the five corners, at -40 and 85 °C and at 1.14 and 1.26 V, row rom_current (at most 35 nA): 13.05 nA worst, with four contacts at fs_hot, 85 °C and 1.26 V. A hand count of eight off p-channel devices gives 12.77 nA against 12.78 nA at 1.14 V (doc/rnet16.rst, section ROM rnet16_rom). The node's whole current will be held by the supply bench, row node_current, once rnet16_short is built.
+     - Every p-channel device of rnet16_rom is 2 µm long (unit test test_every_pfet_of_the_rom_is_long). Bench rom_pattern in the sign-off run measures the supply current of one node ROM after its read cycle at the five corners, at -40 and 85 °C and at 1.14 and 1.26 V, row rom_current (at most 35 nA): 13.05 nA worst, with four contacts at fs_hot, 85 °C and 1.26 V. Eight off p-channel devices at the leakage of the plan's table give 12.77 nA against 12.78 nA at 1.14 V (doc/rnet16.rst, section ROM rnet16_rom). The node's whole current will be held by the supply bench, row node_current, once rnet16_short is built.
    * - 8
      - Codes fixed in contacts
      - A build of rnet16 holds one code per node, but the range, offset and supply rows need every node at the largest or at the smallest G.

@@ -908,7 +908,7 @@ A read cycle has two steps. With PRE_N low the precharge device pulls BL to VDD,
      - READ
      - D and VSS
 
-Each p-channel device can sit off with the full supply across it, the precharge and keeper devices while a 1 is held and the inverter's while a 0 is held. Their length of 2 µm is above the 1 µm that leakage asks for, and it keeps four stored ones under the rom_current row of 35 nA at fs_hot. Eight devices are then off, each leaking 1.60 nA at fs_hot and 1.14 V by the off-leakage table of *rnet16 architecture* (section Node), which gives 12.77 nA by hand against 12.78 nA from the bench at fs_hot, 85 °C and 1.14 V. At ff_hot the hand value is 8 × 0.578 = 4.62 nA against 4.71 nA. The pull-down is 0.4 µm long, not 0.35, so that its gate contact keeps 170 nm from the raised drain.
+Each p-channel device can sit off with the full supply across it, the precharge and keeper devices while a 1 is held and the inverter's while a 0 is held. Their length of 2 µm is above the 1 µm that leakage asks for, and it keeps four stored ones under the rom_current row of 35 nA at fs_hot. Eight devices are then off. The off-leakage table of *rnet16 architecture* (section Node) gives 1.60 nA for each at fs_hot and 1.14 V, so the hand estimate is 12.77 nA, against 12.78 nA from the bench at fs_hot, 85 °C and 1.14 V. At ff_hot the estimate is 8 × 0.578 = 4.62 nA against 4.71 nA. The pull-down is 0.4 µm long, not 0.35, so that its gate contact keeps 170 nm from the raised drain.
 
 Cell pins
 ~~~~~~~~~
