@@ -5,13 +5,15 @@ rnet16_follower on rnet16_bias, fold current of both sides, input swept from 0.2
 .param vdd=1.2
 .param ireff=80n
 .param irefr=100n
+.param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff rnet16_bias
+xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
 xdut vdd 0 n out ireff vbp rnet16_follower
 vsupply vdd 0 {vdd}
 vn n 0 0.3
 ireference vdd ireff {ireff}
 iresistor vdd irefr {irefr}
+itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 cload out 0 1p
 

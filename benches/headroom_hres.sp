@@ -5,13 +5,15 @@ rnet16_hres_half on rnet16_bias, tracking and headroom of the bias amplifier, no
 .param vdd=1.2
 .param ireff=80n
 .param irefr=100n
+.param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff rnet16_bias
+xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
 xdut half 0 n ml mr irefr hoff rnet16_hres_half
 vsupply vdd 0 {vdd}
 vhalf half 0 {vdd}
 ireference vdd ireff {ireff}
 iresistor vdd irefr {irefr}
+itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 vn n 0 0.3
 

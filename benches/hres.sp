@@ -5,13 +5,15 @@ two rnet16_hres_half cells on rnet16_bias, resistor current over -50 to +50 mV a
 .param vdd=1.2
 .param ireff=80n
 .param irefr=100n
+.param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff rnet16_bias
+xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
 xleft vdd 0 na mla mra irefr hoff rnet16_hres_half
 xright vdd 0 nb mlb mrb irefr hoff rnet16_hres_half
 vsupply vdd 0 {vdd}
 ireference vdd ireff {ireff}
 iresistor vdd irefr {irefr}
+itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 
 * both nodes move by half the voltage across the resistor, so their mean stays at 0.30 V

@@ -5,14 +5,16 @@ rnet16_follower on rnet16_bias, 50 mV steps on the input from 0.20, 0.30 and 0.3
 .param vdd=1.2
 .param ireff=80n
 .param irefr=100n
+.param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff rnet16_bias
+xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
 xdut vdd 0 n out ireff vbp rnet16_follower
 vsupply vdd 0 {vdd}
 vn base 0 0.3
 vstep n base pulse(0 50m 5u 10n 10n 1 2)
 ireference vdd ireff {ireff}
 iresistor vdd irefr {irefr}
+itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 cload out 0 1p
 

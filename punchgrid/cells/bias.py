@@ -5,13 +5,14 @@ from ..primitives.guard_ring import tap_strip
 from ..primitives.matched_pair import device_row
 from . import follower, resistor
 from .examples import TEMPLATES
-from .lines import HRES_LINES, LINES
+from .lines import HRES_LINES, INPUT_LINES, LINES
 
 NAME = "rnet16_bias"
 SINK_STRINGS = 5
 SINK_GAP = 600
 SWITCH_GAP = 400
 GROUND_JOIN = 4_000
+INPUT_GAP = 300
 
 
 def primitives():
@@ -20,6 +21,7 @@ def primitives():
     diode = device_row(f"{NAME}_vbp", "pfet_01v8_lvt", 0.84, 5, 1, series=4, diode=True, dummy_l=0.5)
     resistor_diode = device_row(f"{NAME}_irefr", "nfet_01v8_lvt", 1, 2, 1, diode=True, dummy_l=0.5)
     switch = device_row(f"{NAME}_hoff", "nfet_01v8_lvt", 0.42, 0.5, 1)
+    input_diode = device_row(f"{NAME}_irefg", "nfet_01v8_lvt", 1.68, 1.2, 8, diode=True, dummy_l=0.5)
     width = max(reference.width_nm, sink.width_nm, diode.width_nm,
                 resistor_diode.width_nm + SWITCH_GAP + switch.width_nm)
     return {
@@ -28,6 +30,7 @@ def primitives():
         "diode": diode,
         "resistor_diode": resistor_diode,
         "switch": switch,
+        "input_diode": input_diode,
         "ground": tap_strip(f"{NAME}_ground", "substrate", width / 1000),
         "supply": tap_strip(f"{NAME}_supply", "well", width / 1000),
     }
@@ -50,6 +53,7 @@ def floorplan(parts):
             gap=upper["inner"] - rows["top"]),
         Row((Part("resistor_ground", parts["ground"]),),
             gap=upper["ground"] - upper["inner"] - parts["resistor_diode"].height_nm),
+        Row((Part("input_diode", parts["input_diode"]),), gap=INPUT_GAP, indent=INPUT_GAP),
     ]
 
 
@@ -89,6 +93,14 @@ def bias():
     for pin in (resistor_diode.pin("S"), switch.pin("S")):
         router.riser("VSS", pin.centre[0], pin.centre[1], to_y=upper_ground.centre[1])
     router.riser("VSS", GROUND_JOIN, ground.centre[1], to_y=upper_ground.centre[1])
+
+    # input stage reference, above the resistor half's ground rail
+    input_base = placed["resistor_ground"].y + parts["ground"].height_nm
+    lines.update({net: input_base + y for net, y in INPUT_LINES.items()})
+    input_diode = placed["input_diode"]
+    router.riser("IREFG", input_diode.pin("DA").centre[0], input_diode.pin("DA").centre[1], lines["IREFG"])
+    source = input_diode.pin("S", 1)
+    router.riser("VSS", source.centre[0], source.centre[1], to_y=upper_ground.centre[1])
 
     for net, y in lines.items():
         router.track(net, y, 0, width)

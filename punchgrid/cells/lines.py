@@ -4,3 +4,6 @@ LINES = {"IREFF": 2_000, "VBP": 9_300}
 
 # lines of the resistor half, from its own bottom edge; in the node it sits on top of the follower
 HRES_LINES = {"IREFR": 900, "HOFF": 1_600}
+
+# lines of the input stage, from its own bottom edge; in the node it sits on top of the resistor half
+INPUT_LINES = {"IREFG": 1_000}
