@@ -176,7 +176,12 @@ def join_pieces(found):
 
 
 def read_circuit(deck_text, netlist_text):
-    cells = read_cells(netlist_text)
+    # a cell that is not in the library yet comes as a schematic in the deck itself
+    cells = read_cells(deck_text)
+    for name, cell in read_cells(netlist_text).items():
+        if name in cells:
+            raise HeadroomError(f"the cell {name} is defined both in the deck and in the netlist")
+        cells[name] = cell
     instances = deck_instances(deck_text, cells)
     if not instances:
         raise HeadroomError("the deck instantiates no cell of the netlist")
@@ -545,17 +550,34 @@ def load(environ, quantities=QUANTITIES):
     return points, circuit, thermal
 
 
-def judge(environ, triodes):
-    """The worst margin, the number of points and the stacks left out, as [(side, instance, stack)]."""
+def find_off(circuit, net):
+    """Every stack with an end on the net, as [(instance, stack)]."""
+    found = []
+    for instance, (transistors, held) in circuit.items():
+        found += [(instance, stack) for stack in stacks(active(transistors), held) if net in stack.ends]
+    if not found:
+        raise HeadroomError(f"no stack of transistors ends on {net}")
+    return found
+
+
+def judge(environ, triodes, offs=()):
+    """The worst margin, the number of points, the stacks left out as [(side, instance, stack)] and the nets of
+    switched-off legs with their stack counts."""
     points, circuit, thermal = load(environ)
     left_out = [(side, *find_stack(circuit, side)) for side in triodes]
-    found = margins(circuit, points, thermal, {(instance, stack) for _, instance, stack in left_out})
+    skipped = {(instance, stack) for _, instance, stack in left_out}
+    off_counts = []
+    for net in offs:
+        found = find_off(circuit, net)
+        skipped.update(found)
+        off_counts.append((net, len(found)))
+    found = margins(circuit, points, thermal, skipped)
     worst = min(found, key=lambda margin: margin.margin)
-    return worst, len(points), left_out
+    return worst, len(points), left_out, off_counts
 
 
-def run(environ, triodes=()):
-    worst, points, _ = judge(environ, triodes)
+def run(environ, triodes=(), offs=()):
+    worst, points, _, _ = judge(environ, triodes, offs)
     return worst, points
 
 
@@ -564,10 +586,16 @@ def main(environ=None, arguments=()):
     parser.add_argument("--triode", action="append", default=[], metavar="FROM:TO",
                         help="stack between the nets FROM and TO, in either order, that runs in triode by design "
                              "and is left out of the margins; give once for each such stack")
+    parser.add_argument("--off", action="append", default=[], metavar="NET",
+                        help="drain net of a leg that the code switches off; every stack with an end on it carries "
+                             "no current and is left out of the margins")
     options = parser.parse_args(arguments)
     try:
         triodes = parse_sides(options.triode, "triode stack", ordered=False)
-        worst, points, left_out = judge(os.environ if environ is None else environ, triodes)
+        offs = [net.lower() for net in options.off]
+        if len(set(offs)) != len(offs):
+            raise HeadroomError("an --off net is named twice")
+        worst, points, left_out, off_counts = judge(os.environ if environ is None else environ, triodes, offs)
     except HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
@@ -575,6 +603,9 @@ def main(environ=None, arguments=()):
     print(describe(worst, points))
     if left_out:
         print(describe_left_out(left_out))
+    if off_counts:
+        print("left out as switched off: " + ", ".join(f"{net} ({count} stack{'s' if count > 1 else ''})"
+                                                      for net, count in off_counts))
     return 0
 
 

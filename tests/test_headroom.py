@@ -333,3 +333,44 @@ def test_command_takes_triode_stacks(tmp_path):
                             timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[0] == "min_margin_mv = 100.00"
+
+
+# legs switched off by the code
+
+def off_run(tmp_path, capsys, nets, log="reversed_past.txt"):
+    arguments = [word for net in nets for word in ("--off", net)]
+    code = headroom.main(run_case(tmp_path, log), arguments)
+    captured = capsys.readouterr()
+    return code, captured.out.splitlines(), captured.err
+
+
+def test_off_leg_left_out(tmp_path, capsys):
+    _, judged, _ = off_run(tmp_path, capsys, [])
+    assert judged[1].startswith("limiting device xr ")
+    code, lines, _ = off_run(tmp_path, capsys, ["e"])
+    assert code == 0
+    assert not lines[1].startswith("limiting device xr ")
+    assert lines[-1] == "left out as switched off: e (1 stack)"
+
+
+@pytest.mark.parametrize("nets, message", [
+    (["nowhere"], "no stack of transistors ends on nowhere"),
+    (["e", "E"], "an --off net is named twice"),
+])
+def test_off_refused(tmp_path, capsys, nets, message):
+    code, lines, err = off_run(tmp_path, capsys, nets)
+    assert code == 1 and lines == [] and message in err
+
+
+def test_cell_defined_in_the_deck(tmp_path):
+    deck = (CASES / "run.sp").read_text().replace(".include cells.spice\n", (CASES / "cells.spice").read_text())
+    circuit = headroom.read_circuit(deck, "* no cells\n")
+    assert set(circuit) == {"xdut"}
+    assert {transistor.path for transistor in circuit["xdut"][0]} == {
+        transistor.path for transistor in case_circuit("cells.spice")["xdut"][0]}
+
+
+def test_cell_defined_twice(tmp_path):
+    deck = (CASES / "run.sp").read_text() + (CASES / "cells.spice").read_text()
+    with pytest.raises(headroom.HeadroomError, match="the cell probe is defined both in the deck and in the netlist"):
+        headroom.read_circuit(deck, (CASES / "cells.spice").read_text())
