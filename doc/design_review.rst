@@ -127,7 +127,7 @@ The table below takes every finding of the *Design review of the rnet16 plan*, b
      - The follower's stretch row of 2.5 mV was met with 2.31 mV on 30 fixed samples, while 100 samples with another seed gave 2.70 mV and the hand calculation 2.56 mV.
      - Minor
      - The follower's binding budget is 3.3 mV, and each offset figure is quoted with the hand calculation and a larger draw.
-     - Row follower_offset_budget (3.3 mV, 30 samples at tt) in the sign-off run, and doc/rnet16.rst (section Offset) with the 30-sample figure, a 100-sample draw with seed 7001 and the Pelgrom hand estimate side by side. The follower of the previous release then failed the budget itself on a new draw (3.55 mV), and the present one has a hand estimate of 2.54 mV. Its 30 samples give 1.81 mV, again a low draw, so the stretch row follower_offset is met on them while the hand estimate misses it.
+     - Row follower_offset_budget (3.3 mV, 30 samples at tt) in the sign-off run, and doc/rnet16.rst (section Offset) with the 30-sample figure, a 100-sample draw with seed 7001 and the Pelgrom hand estimate side by side. The follower of the previous release then failed the budget itself on a new draw (3.55 mV), and the present one has a hand estimate of 2.54 mV. Its 30 samples give 2.36 mV since the IREFG diode changed the draw (1.81 mV before), so the stretch row follower_offset is met on them by 0.14 mV while the hand estimate misses it.
 
 Cases from the second review
 ----------------------------
@@ -154,3 +154,21 @@ These cases were found by reading the plan, and nothing was simulated for them. 
      - The ROM rows can pass a latch that can be written in one direction only, because every latch starts from the state that the simulator picks, and that state can already be the expected bit.
      - Both ROM benches start every latch at the complement of its expected bit by initial conditions, confirm that state before the read cycle, and then read.
      - rnet16:spec:rom_read. The rule is built for rom_pattern: its deck sets every latch output to the complement of its bit, and its script fails the run when a latch is not at that complement at 0.9 µs (unit tests test_latch_not_at_its_complement and test_many_latches_not_at_their_complement). In the sign-off run every latch of both arrays was written, half high by the read and half low by the precharge, with 0 wrong bits at all 20 conditions.
+
+Findings while building the input stage
+---------------------------------------
+
+This finding came from schematic runs of the input stage study (doc/rnet16.rst, section Input stage rnet16_input_stage (design study)). The plan does not resolve it, so it stays open under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 40 27
+
+   * - No.
+     - Case
+     - Rule needed
+     - Pending keys
+   * - 1
+     - The fold sources' leakage rule (under a tenth of their current at code 0, fs_hot) fixes their overdrive at code 15, because leakage and drive both scale with W/L. For pfet_01v8_lvt this is about 0.44 V at fs_hot, which needs about 0.49 V across the sources, while the native pair leaves at most 0.49 V at 1.14 V. The study stage misses the margin row at code 15 at every corner by 173 to 258 mV. Raising IREFR and IREFG together does not help, since the bound does not depend on the current.
+     - A plan change: a smaller code range per stage, sources that leak less at the same drive, or a headroom rule for moderate inversion that the project adopts.
+     - punchgrid:cell:rnet16_input_stage

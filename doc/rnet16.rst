@@ -128,12 +128,12 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - offset_follower.offset_mv
      - sigma at most 3.3 mV
      - OUT − N of the follower on the bias cell at N = 0.30 V, 30 mismatch samples at tt
-     - met, sigma 1.81 mV
+     - met, sigma 2.36 mV
    * - follower_offset (stretch)
      - offset_follower.offset_mv
      - sigma at most 2.5 mV
      - the same
-     - met, sigma 1.81 mV, while the larger draws of section Offset give 2.24 to 2.54 mV
+     - met, sigma 2.36 mV, while the hand estimate of section Offset gives 2.54 mV
    * - follower_area
      - rnet16_follower.area_um2
      - at most 300 µm²
@@ -148,7 +148,7 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - fold_follower.fold_min_pct
      - at least 25 % in every sample
      - the same in 30 mismatch samples at tt and at sf_cold
-     - met, 67.97 % worst (sf_cold, sample 1)
+     - met, 52.07 % worst (sf_cold, sample 21)
    * - follower_overshoot
      - step_follower.overshoot_pct
      - at most 10 %
@@ -235,9 +235,9 @@ The kit's sf corner has the fast NMOS and the slow PMOS. The specified ranges ar
 Bias cell rnet16_bias
 ---------------------
 
-rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. This release holds the lines of the follower and of the resistor half. The IREFG diode will be added with the input stage.
+rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. This release holds the lines of the follower, the resistor half and the input stage.
 
-IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Five strings of two such units in series, on the same gate, sink 25 nA from a PMOS diode of pfet_01v8_lvt 0.84/20 µm (four fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries 25 nA, and its tail is three units, 30 nA. The sink is drawn as strings of two units, because its mismatch against the IREFF diode set most of the spread of the follower's fold current (section Offset). IREFR enters a diode of nfet_01v8_lvt 1/2 µm, the device of the resistor half's tail, so each half's tail carries 100 nA. A switch of nfet_01v8_lvt 0.42/0.5 µm pulls the IREFR line to VSS when HOFF is high, and the reference current then flows into that switch. The cell's devices are drawn at the size their function needs. A mismatch between a node's legs and these diodes changes the node's currents by a few percent, but it is common to both sides of each pair and so never enters an offset.
+IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Five strings of two such units in series, on the same gate, sink 25 nA from a PMOS diode of pfet_01v8_lvt 0.84/20 µm (four fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries 25 nA, and its tail is three units, 30 nA. The sink is drawn as strings of two units, because its mismatch against the IREFF diode set most of the spread of the follower's fold current (section Offset). IREFR enters a diode of nfet_01v8_lvt 1/2 µm, the device of the resistor half's tail, so each half's tail carries 100 nA. A switch of nfet_01v8_lvt 0.42/0.5 µm pulls the IREFR line to VSS when HOFF is high, and the reference current then flows into that switch. IREFG enters a diode of nfet_01v8_lvt with the gate length of the input stage's unit legs (1.2 µm), drawn as eight fingers of 1.68/1.2 µm, whose gate and drain is the line IREFG. Its width is that of 32 units, but its 1.68 µm fingers give a unit leg of 0.42/1.2 µm 1.67 nA at tt instead of 1.25 nA, because the narrow legs have the lower threshold (a schematic operating point of one leg on this diode, run outside the repository). The diode is to be redrawn from 0.42 µm fingers with the input stage's layout. The cell's devices are drawn at the size their function needs. A mismatch between a node's legs and these diodes changes the node's currents by a few percent, but it is common to both sides of each pair and so never enters an offset.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +261,11 @@ IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and dra
    * - HOFF
      - input
      - resistor off, active high, which grounds the IREFR line
+   * - IREFG
+     - input
+     - 40 nA into the diode, and the gate line of the input stage's legs, 1.0 µm above the resistor half's ground rail
 
-The voltages are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). The cell is 25.63 µm wide and 27.57 µm tall, 715.97 µm², and passes DRC, LVS and extraction in the sign-off run. Its lower part lies at the follower's heights and its upper part at the resistor half's, because the node stacks the resistor half on top of the follower, so that the three cells abut.
+The voltages are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). Its bounding box is 822.73 µm² in the sign-off run, about 25.7 µm wide and 32 µm tall, and it passes DRC, LVS and extraction in the sign-off run. Its lower part lies at the follower's heights, its middle part at the resistor half's and its top part holds the IREFG diode above the resistor half's ground rail, because the node stacks the resistor half on top of the follower and the input stage on top of the resistor half.
 
 Follower rnet16_follower
 ------------------------
@@ -391,7 +394,7 @@ Every figure below is from the sign-off run on the extracted netlists, with one 
 
 **Supply current.** At tt the sources carry 26.76 nA each, so the follower itself draws 53.5 nA, and the supply source's 260.54 nA leave about 27 nA for the VBP branch beside the two references. In the block the bias cell serves 16 followers, so a node's share of the follower current is 53.5 + (80 + 27)/16 = 60.2 nA at tt, which meets the follower's 60 nA of the node current in *rnet16 architecture* (section Budgets) only to the first digit. The larger fold of this release costs the 10 nA.
 
-**Fold current.** The fold current of a side is its source current less its pair current, which is the current of its cascode. Its nominal value follows from the bias cell's ratios: a source copies the VBP diode's 25 nA, and the tail's three units carry 30 nA, so each side folds 25 − 30/2 = 10 nA. At tt with N = 0.30 V the schematic operating point gives a source 26.76 nA and a pair side 15.59 nA, and 26.76 − 15.59 = 11.17 nA against 11.16 nA in the F1 cascode. The fold bench fold_follower reports the least cascode current over both sides and 11 inputs as a share of 10 nA. With mismatch it fell to 67.97 % in one of the 30 samples at sf_cold, and to 47.71 % in 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 3 --out build/signoff/fold300b``, sigma 13.9 %).
+**Fold current.** The fold current of a side is its source current less its pair current, which is the current of its cascode. Its nominal value follows from the bias cell's ratios: a source copies the VBP diode's 25 nA, and the tail's three units carry 30 nA, so each side folds 25 − 30/2 = 10 nA. At tt with N = 0.30 V the schematic operating point gives a source 26.76 nA and a pair side 15.59 nA, and 26.76 − 15.59 = 11.17 nA against 11.16 nA in the F1 cascode. The fold bench fold_follower reports the least cascode current over both sides and 11 inputs as a share of 10 nA. With mismatch it fell to 52.07 % in one of the 30 samples at sf_cold (sample 21), and to 47.71 % in 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 3 --out build/signoff/fold300b``, sigma 13.9 %).
 
 The previous release folded 5 nA from a sink of two plain units. On a new draw of its 30 samples, after the IREFR diode had been added to the bias cell, it fell to 5.86 % at sf_cold, and 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 4 --out build/signoff/fold300`` on that release) put 26 of them below 25 %, one at 0 %. A scratch schematic study with mismatch in one group of devices at a time, whose scripts were not kept, put the largest part of that spread in the bias cell's sink and IREFF diode, then in the tail and the VBP diode, and the least in the sources. The sink is now five strings of two units, and the fold is twice as large.
 
@@ -443,7 +446,7 @@ Offset
      - Sigma of OUT − N (mV)
      - Run
    * - 30 mismatch samples at tt, seeds 1 to 30
-     - 1.81
+     - 2.36
      - sign-off run, row follower_offset_budget
    * - 100 mismatch samples at tt, seed 7001
      - 2.24
@@ -491,7 +494,7 @@ Offset
 
    \sigma_{OUT-N} = \sqrt{2\,(1.116^2 + 1.233^2 + 0.680^2)}\ \text{mV} = 2.54\ \text{mV}
 
-The factor 2 counts the two devices of each matched pair. The 30 samples of the sign-off run gave 1.81 mV, 29 % below the hand estimate, and the 100 samples with seed 7001 gave 2.24 mV. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, 1.45 to 2.43 mV here, which leaves the hand estimate just outside, so the 30 fixed samples are a low draw. The pair holds 39 % of the variance, the sources 47 % and the mirror 14 %. The budget of 3.3 mV is 30 % above the hand estimate, which covers the spread of a 30-sample estimate, while the stretch row of 2.5 mV is met by the two draws but not by the hand estimate.
+The factor 2 counts the two devices of each matched pair. The 30 samples of the sign-off run gave 2.36 mV, 7 % below the hand estimate, and the 100 samples with seed 7001 gave 2.24 mV. The draw of the 30 samples changed when the IREFG diode was added to the bias cell, and the previous release's draw of the same follower gave 1.81 mV. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, 1.89 to 3.16 mV here, which holds the hand estimate. The pair holds 39 % of the variance, the sources 47 % and the mirror 14 %. The budget of 3.3 mV is 30 % above the hand estimate, which covers the spread of a 30-sample estimate, while the stretch row of 2.5 mV is met by the two draws, by 0.14 mV on the 30 samples, but not by the hand estimate.
 
 The sizes were set by this estimate and by the fold current. In the previous release (pair of 30/0.9 µm a side, mirror of 0.42/8 µm, 20 nA in each source) the hand estimate was 2.95 mV, and after the IREFR diode had been added to the bias cell its 30 samples gave 3.55 mV, over the budget. 300 samples of that release gave 3.10 mV (``signoff sim signoff/rnet16.toml offset_follower --corner tt --samples 300 -j 3 --out build/signoff/off300``). Doubling the fold current raises the gm of the sources and of the mirror against that of the pair, so the pair was doubled to 60/0.9 µm a side and each mirror device made two rows of 0.84/8 µm.
 
@@ -1023,7 +1026,45 @@ Planted fault
      - tests/faults/rom_contact_moved.patch draws the contact of bit 1 of node 0 of rnet16_rom_checker on bit 0, in the layout only
      - lvs of rnet16_rom_checker, and rom_pattern, where node 0 reads 1001 for 0101
 
+Input stage rnet16_input_stage (design study)
+---------------------------------------------
+
+The input stage is not built yet. This release holds a schematic of it for design studies, which the build writes to build/spice/rnet16_input_stage.spice and which has no layout. Its study benches run with ``signoff sim signoff/studies.toml BENCH``, on the extracted rnet16_bias and the schematic of the stage, and no row judges them.
+
+Circuit of the study
+~~~~~~~~~~~~~~~~~~~~
+
+The stage is a folded cascode with a native pair (nfet_03v3_nvt, four fingers of 5/0.9 µm a side) from S to N. Its tail T has the unit leg and the legs of 2, 4, 8 and 16 units on the IREFG line, each switched leg behind an nfet_01v8_lvt switch of 0.42/1.2 µm on its drain side, so that I_G is 1 + 2·code units, bit 0 the smallest leg. A unit is nfet_01v8_lvt 0.42/1.2 µm, because the kit warns of a negative Eta0 for 0.42/1 µm at ss and ff.
+
+The fold current is held by a loop. Each fold branch ends in a sink on the code-scaled legs that carries a quarter of I_G, a quarter unit being four units in series and a half unit two. The left branch is diode-connected at its bottom node D1, which is the gate of both PMOS sources (pfet_01v8_lvt, 0.42/48 µm as eight fingers of 0.42/6 µm) and of both cascodes (0.42/6 µm as two fingers). The sources therefore follow the code through their gate voltage and always carry the pair current plus the sink current, and the fold current in each branch equals its sink current whatever the mismatch of the legs. The tail and both sinks are drawn as four rows of units that interleave their legs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
+
+   * - Bench
+     - Code
+     - Result over the five corners
+   * - headroom_input_small
+     - 0
+     - abs(N − S) at most 3.50 mV (fs_hot); smallest margin 31.10 mV (tt), 29.06 mV (ss_cold), 20.97 mV (sf_cold), -4.18 mV (ff_hot) and -74.13 mV (fs_hot), where the left cascode runs with VDS under 4 U_T
+   * - headroom_input_large
+     - 15
+     - abs(N − S) 0.82 to 2.15 mV, and 13.24 mV at sf_cold; smallest margin -173.32 to -257.69 mV, the PMOS sources in strong inversion with 0.42 to 0.62 V of overdrive against 0.28 to 0.42 V across them
+   * - code_sweep
+     - 0 to 15
+     - g_ratio 26.05 (tt), 26.25 (ss_cold), 25.09 (ff_hot), 16.70 (sf_cold) and 26.00 (fs_hot); g_weight_error_pct 15.31 to 46.14
+
+G(0) is 23.97 nS at tt. I_G/(2·n·U_T) with n = 1.3 gives 18.6 nS for a unit of 1.25 nA and 24.9 nS for the 1.67 nA that the IREFG diode gives a unit (section Bias cell rnet16_bias). The code_sweep bench steps S by ±10 mV with N held at 0.30 V, and its script punchgrid/code_sweep.py reduces G at the 16 codes to g_ratio and g_weight_error_pct.
+
+Fold sources against the code range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fold sources carry the pair current at least, which spans 31:1 over the codes. Their leakage at VSG = 0 at fs_hot must stay under a tenth of their current at code 0, and at code 15 they must keep VSD at least their overdrive plus 50 mV. Both leakage and drive scale with W/L, so the overdrive at code 15 follows from the leakage rule alone, as Vov² ≥ 310·I_leak/(β/2) per unit of W/L, whatever the width, length or reference current. For pfet_01v8_lvt at fs_hot this is about 0.44 V, so the sources need about 0.49 V across them, while the pair, whose common source sits 0.13 V above N = 0.40 V, leaves at most 0.49 V at 1.14 V. The study sources of 0.42/48 µm leak 52 pA against the 94 pA that the rule allows, and the large code puts them at 0.42 to 0.62 V of overdrive.
+
+Three schematic attempts, run outside the repository with the same benches, missed the headroom rows. The first is the study circuit above. The second took pfet_01v8 of standard threshold for the sources and cascodes, which leak about 1 pA, but at sf_cold and code 15 their VSG of about 1 V pulled D1 to 0.05 V and N − S reached 20.7 mV. The third biased the cascodes from D1 through an nfet_01v8_lvt source follower, which leaves the left cascode VDS = VSG(cascode) − VGS(follower), negative at fs_hot and code 0, and turned the follower off at the cold corners at code 15. The code-0 offset of any of them also grows with the ratio of source current to pair current, because the sources' mismatch enters it in full in weak inversion.
+
 Open items
 ----------
 
-The area row follower_area is missed at 562.01 µm² against 300 µm² (section Layout of the follower), and hres_half_area at 266.56 µm² against 120 µm² (section Layout of the resistor half). The node area row stays open until rnet16_node is drawn. The follower, the resistor half and the ROM already take 893.32 µm² of the node's 900 µm², so the node row is out of reach unless a part shrinks, because the input stage still has to fit. The row rom_read waits for rnet16 and its rom bench. The stretch row hres_linearity_incremental is missed at 22.28 %. The follower's 30 fixed samples lie low against the hand estimate, and the stretch row follower_offset holds on them and on 100 samples but not by the hand estimate. The resistor half is specified down to 12.5 nA of IREFR, and the current that the calibration needs is not fixed yet. The open rows are listed in signoff/pending.
+The area row follower_area is missed at 562.01 µm² against 300 µm² (section Layout of the follower), and hres_half_area at 266.56 µm² against 120 µm² (section Layout of the resistor half). The node area row stays open until rnet16_node is drawn. The follower, the resistor half and the ROM already take 893.32 µm² of the node's 900 µm², so the node row is out of reach unless a part shrinks, because the input stage still has to fit. The row rom_read waits for rnet16 and its rom bench. The input stage exists as a schematic study only, and its rows, layout and benches wait for a circuit whose fold sources meet both the leakage rule and the margin at the largest code (section Input stage rnet16_input_stage (design study)). The stretch row hres_linearity_incremental is missed at 22.28 %. The follower's 30 fixed samples lie low against the hand estimate, and the stretch row follower_offset holds on them and on 100 samples but not by the hand estimate. The resistor half is specified down to 12.5 nA of IREFR, and the current that the calibration needs is not fixed yet. The open rows are listed in signoff/pending.

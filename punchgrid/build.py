@@ -3,7 +3,7 @@ import pathlib
 
 import sys
 
-from .cells import bias, examples, follower, resistor, rom
+from .cells import bias, examples, follower, input_stage, resistor, rom
 from .codes import CodeTableError
 
 CELLS = {
@@ -20,6 +20,11 @@ CELLS = {
     "rom_bit_example": rom.rom_bit_example,
 }
 
+# cells drawn as schematics only, for design studies, until their layout exists
+SCHEMATICS = {
+    "rnet16_input_stage": input_stage.schematic,
+}
+
 
 def render(folder):
     spice, tcl = pathlib.Path(folder, "spice"), pathlib.Path(folder, "tcl")
@@ -29,6 +34,8 @@ def render(folder):
         cell, netlist = make()
         (spice / f"{name}.spice").write_text(netlist)
         (tcl / f"{name}.tcl").write_text(cell.tcl())
+    for name, make in SCHEMATICS.items():
+        (spice / f"{name}.spice").write_text(make())
 
 
 def main():
