@@ -1,6 +1,5 @@
 import argparse
 import pathlib
-
 import sys
 
 from .cells import bias, examples, follower, input_stage, resistor, rom

@@ -251,11 +251,15 @@ def parse_sides(texts, what="side", ordered=True):
     return sides
 
 
+def every_stack(circuit):
+    for instance, (transistors, held) in circuit.items():
+        for stack in stacks(active(transistors), held):
+            yield instance, stack
+
+
 def find_stack(circuit, side):
     """The one stack whose end nets are the two nets of the side, in either order, as (instance, stack)."""
-    found = []
-    for instance, (transistors, held) in circuit.items():
-        found += [(instance, stack) for stack in stacks(active(transistors), held) if set(stack.ends) == set(side)]
+    found = [(instance, stack) for instance, stack in every_stack(circuit) if set(stack.ends) == set(side)]
     if not found:
         raise HeadroomError(f"no stack of transistors joins {side[0]} and {side[1]}")
     if len(found) > 1:
@@ -552,9 +556,7 @@ def load(environ, quantities=QUANTITIES):
 
 def find_off(circuit, net):
     """Every stack with an end on the net, as [(instance, stack)]."""
-    found = []
-    for instance, (transistors, held) in circuit.items():
-        found += [(instance, stack) for stack in stacks(active(transistors), held) if net in stack.ends]
+    found = [(instance, stack) for instance, stack in every_stack(circuit) if net in stack.ends]
     if not found:
         raise HeadroomError(f"no stack of transistors ends on {net}")
     return found

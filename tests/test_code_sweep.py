@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from line_edits import edit_lines
 
 from punchgrid import code_sweep
 
@@ -19,12 +20,7 @@ def run_case(tmp_path, table):
 
 def edited(tmp_path, table, changes):
     environ = run_case(tmp_path, table)
-    path = tmp_path / "code_sweep.txt"
-    lines = path.read_text().splitlines()
-    for number, (old, new) in changes.items():
-        assert old in lines[number - 1]
-        lines[number - 1] = lines[number - 1].replace(old, new)
-    path.write_text("\n".join(lines) + "\n")
+    edit_lines(tmp_path / "code_sweep.txt", changes)
     return environ
 
 

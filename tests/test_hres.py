@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from line_edits import edit_lines
 
 from punchgrid import hres
 
@@ -20,12 +21,7 @@ def run_case(tmp_path, sweeps):
 
 def edited(tmp_path, sweeps, changes):
     environ = run_case(tmp_path, sweeps)
-    path = tmp_path / "hres.txt"
-    lines = path.read_text().splitlines()
-    for number, (old, new) in changes.items():
-        assert old in lines[number - 1]
-        lines[number - 1] = lines[number - 1].replace(old, new)
-    path.write_text("\n".join(lines) + "\n")
+    edit_lines(tmp_path / "hres.txt", changes)
     return environ
 
 
