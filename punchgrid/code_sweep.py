@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .headroom import HeadroomError, read_wrdata
+from .spicefiles import SpiceFileError, read_wrdata
 
 TABLE = "code_sweep.txt"
 HEADER = ["code", "g"]
@@ -38,7 +38,7 @@ def finite(value, what):
 
 def read_table(path):
     """G of every code in the file, in siemens, as a tuple indexed by code."""
-    blocks = read_wrdata(path, HEADER, "transconductance table", CodeSweepError)
+    blocks = read_wrdata(path, HEADER, "transconductance table")
     if len(blocks) != 1:
         raise CodeSweepError(f"{path}: {len(blocks)} tables, exactly one is expected")
     (header, rows), = blocks
@@ -98,7 +98,7 @@ def main(arguments=None, environ=None):
     parser.parse_args(arguments)
     try:
         figures = run(os.environ if environ is None else environ)
-    except (CodeSweepError, HeadroomError) as error:
+    except (CodeSweepError, SpiceFileError) as error:
         print(f"code_sweep: {error}", file=sys.stderr)
         return 1
     print(f"g0_ns = {1e9 * figures.conductances[0]:.2f}")

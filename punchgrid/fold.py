@@ -3,10 +3,11 @@ import os
 import sys
 from dataclasses import dataclass
 
-from punchgrid import headroom
-from punchgrid.headroom import HeadroomError, find_stack, parse_sides
+from . import spicefiles
+from .headroom import HeadroomError, find_stack, parse_sides
+from .spicefiles import SpiceFileError
 
-QUANTITIES = headroom.QUANTITIES + ("id",)
+QUANTITIES = spicefiles.QUANTITIES + ("id",)
 
 
 @dataclass(frozen=True)
@@ -17,7 +18,7 @@ class Fold:
 
 
 def parse_nominal(text):
-    nominal = headroom.parse_number(text, "--nominal-na")
+    nominal = spicefiles.parse_number(text, "--nominal-na")
     if nominal <= 0:
         raise HeadroomError(f"--nominal-na: {text} is not a positive current")
     return nominal
@@ -25,7 +26,7 @@ def parse_nominal(text):
 
 def stack_current(stack, readings, side, label):
     """Current from the first net of the side to the second, taken at the finger on the first net."""
-    values = [headroom.normalised(readings[finger.path], finger.kind) for finger in stack.fingers]
+    values = [spicefiles.normalised(readings[finger.path], finger.kind) for finger in stack.fingers]
     across = sum(value.vds if forward else -value.vds for value, forward in zip(values, stack.forward))
     value = values[0] if stack.ends[0] == side[0] else values[-1]
     name = f"{side[0]} to {side[1]} at point {label}"
@@ -42,14 +43,14 @@ def stack_current(stack, readings, side, label):
 
 
 def run(environ, sides):
-    points, circuit, _ = headroom.load(environ, QUANTITIES)
-    resolved = headroom.by_instance(points, circuit)
+    points, circuit, _ = spicefiles.load(environ, QUANTITIES)
+    resolved = spicefiles.by_instance(points, circuit)
 
     folds = []
     for side in sides:
         instance, stack = find_stack(circuit, side)
         for label, readings in resolved[instance]:
-            headroom.check_polarity(stack.fingers, readings, label)
+            spicefiles.check_polarity(stack.fingers, readings, label)
             current = stack_current(stack, readings, side, label)
             folds.append(Fold(side, label, 1e9 * current))
     least = min(folds, key=lambda fold: fold.current)
@@ -65,7 +66,7 @@ def main(arguments=None, environ=None):
         sides = parse_sides(options.sides)
         nominal = parse_nominal(options.nominal_na)
         least, points = run(os.environ if environ is None else environ, sides)
-    except HeadroomError as error:
+    except (HeadroomError, SpiceFileError) as error:
         print(f"fold: {error}", file=sys.stderr)
         return 1
     print(f"fold_min_pct = {100 * least.current / nominal:.2f}")

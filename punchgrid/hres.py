@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .headroom import HeadroomError, read_wrdata
+from .spicefiles import SpiceFileError, read_wrdata
 
 SWEEPS = "hres.txt"
 HEADER = ["v-sweep", "v(na)", "v(nb)", "i(vmid)"]
@@ -54,7 +54,7 @@ def read_blocks(path):
     """Points of both sweeps in the file, as [[Point]]."""
     blocks = []
     headers = []
-    for header, rows in read_wrdata(path, HEADER, "sweeps", HresError):
+    for header, rows in read_wrdata(path, HEADER, "sweeps"):
         blocks.append([])
         headers.append(header)
         for (_, high, low, amps), where in rows:
@@ -151,7 +151,7 @@ def main(arguments=None, environ=None):
     parser.parse_args(arguments)
     try:
         figures = run(os.environ if environ is None else environ)
-    except (HresError, HeadroomError) as error:
+    except (HresError, SpiceFileError) as error:
         print(f"hres: {error}", file=sys.stderr)
         return 1
     print(f"r0_mohm = {figures.r0_ohm / 1e6:.2f}")

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .codes import CodeTableError, read_table
-from .headroom import HeadroomError, read_wrdata
+from .spicefiles import SpiceFileError, read_wrdata
 
 NODES = 16
 BITS = 4
@@ -202,7 +202,7 @@ def check_columns(path):
 
 def read_waveforms(path):
     check_columns(path)
-    blocks = read_wrdata(path, COLUMNS, "waveforms", RomError)
+    blocks = read_wrdata(path, COLUMNS, "waveforms")
     if len(blocks) != 1:
         raise RomError(f"{path}: {len(blocks)} runs where one is expected")
     rows = blocks[0][1]
@@ -352,7 +352,7 @@ def main(arguments=None, environ=None):
             sys.stdout.write(deck_text(load_tables()))
             return 0
         wrong, largest, other, slowest = post(os.environ if environ is None else environ)
-    except (RomError, CodeTableError, HeadroomError) as error:
+    except (RomError, CodeTableError, SpiceFileError) as error:
         print(f"rom: {error}", file=sys.stderr)
         return 1
     print(f"read_errors = {len(wrong)}")

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .headroom import HeadroomError, parse_number, read_wrdata
+from .spicefiles import SpiceFileError, parse_number, read_wrdata
 
 WAVEFORMS = "step.txt"
 HEADER = ["time", "v(n)", "v(out)"]
@@ -28,7 +28,7 @@ class Step:
 def read_blocks(path):
     """Samples of every transient in the file, as [[(time, input, output)]]."""
     blocks = []
-    for _, rows in read_wrdata(path, HEADER, "waveforms", StepError):
+    for _, rows in read_wrdata(path, HEADER, "waveforms"):
         blocks.append([])
         for sample, where in rows:
             if blocks[-1] and sample[0] <= blocks[-1][-1][0]:
@@ -101,7 +101,7 @@ def main(arguments=None, environ=None):
     options = parser.parse_args(arguments)
     try:
         steps = run(os.environ if environ is None else environ, options.levels)
-    except (StepError, HeadroomError) as error:
+    except (StepError, SpiceFileError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
     print(f"overshoot_pct = {max(step.overshoot_pct for step in steps):.2f}")

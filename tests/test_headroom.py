@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from punchgrid import headroom
+from punchgrid import headroom, spicefiles
 
 CASES = Path(__file__).parent / "cases" / "headroom"
 ROOT = Path(__file__).parent.parent
@@ -38,7 +38,7 @@ def environ_failure(capsys, environ):
 
 
 def case_circuit(netlist):
-    return headroom.read_circuit((CASES / "run.sp").read_text(), (CASES / netlist).read_text())
+    return spicefiles.read_circuit((CASES / "run.sp").read_text(), (CASES / netlist).read_text())
 
 
 # limits
@@ -172,7 +172,7 @@ def test_broken_deck(tmp_path, capsys, deck, message):
 
 
 def test_sweep_of_nested_loops():
-    labels = headroom.sweep((CASES / "two_codes.sp").read_text(), "two_codes.sp")
+    labels = spicefiles.sweep((CASES / "two_codes.sp").read_text(), "two_codes.sp")
     assert labels == ["0 0.20", "0 0.40", "3 0.20", "3 0.40"]
 
 
@@ -191,12 +191,12 @@ def test_series_ring_without_end():
 
 
 def test_cut_name_fitting_two_transistors():
-    with pytest.raises(headroom.HeadroomError, match="m.xdut.xcascodeleft_0 fits 2 transistors"):
-        headroom.match_names(["m.xdut.xcascodeleft_0"], case_circuit("long_names.spice"))
+    with pytest.raises(spicefiles.SpiceFileError, match="m.xdut.xcascodeleft_0 fits 2 transistors"):
+        spicefiles.match_names(["m.xdut.xcascodeleft_0"], case_circuit("long_names.spice"))
 
 
 def test_short_name_is_whole():
-    matched = headroom.match_names(["m.xdut.m10", "m.xdut.m1"], case_circuit("short_names.spice"))
+    matched = spicefiles.match_names(["m.xdut.m10", "m.xdut.m1"], case_circuit("short_names.spice"))
     assert matched == {"m.xdut.m1": ("xdut", "m1"), "m.xdut.m10": ("xdut", "m10")}
 
 
@@ -364,7 +364,7 @@ def test_off_refused(tmp_path, capsys, nets, message):
 
 def test_cell_defined_in_the_deck(tmp_path):
     deck = (CASES / "run.sp").read_text().replace(".include cells.spice\n", (CASES / "cells.spice").read_text())
-    circuit = headroom.read_circuit(deck, "* no cells\n")
+    circuit = spicefiles.read_circuit(deck, "* no cells\n")
     assert set(circuit) == {"xdut"}
     assert {transistor.path for transistor in circuit["xdut"][0]} == {
         transistor.path for transistor in case_circuit("cells.spice")["xdut"][0]}
@@ -372,5 +372,5 @@ def test_cell_defined_in_the_deck(tmp_path):
 
 def test_cell_defined_twice(tmp_path):
     deck = (CASES / "run.sp").read_text() + (CASES / "cells.spice").read_text()
-    with pytest.raises(headroom.HeadroomError, match="the cell probe is defined both in the deck and in the netlist"):
-        headroom.read_circuit(deck, (CASES / "cells.spice").read_text())
+    with pytest.raises(spicefiles.SpiceFileError, match="the cell probe is defined both in the deck and in the netlist"):
+        spicefiles.read_circuit(deck, (CASES / "cells.spice").read_text())
