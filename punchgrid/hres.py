@@ -40,6 +40,10 @@ def millivolts(volts):
     return f"{1000 * volts:+.1f} mV"
 
 
+def microvolts(volts):
+    return f"{1e6 * volts:+.1f} uV"
+
+
 def finite(value, what):
     if not math.isfinite(value):
         raise HresError(f"{what} is not finite")
@@ -81,7 +85,7 @@ def check_sweeps(normal, off, path):
 
     zero = min(range(len(normal)), key=lambda index: abs(normal[index].volts))
     if abs(normal[zero].volts) > VOLTAGE_TOLERANCE:
-        raise HresError(f"{path}: no point at V = 0, the nearest is {millivolts(normal[zero].volts)}")
+        raise HresError(f"{path}: no point at V = 0, the nearest is {microvolts(normal[zero].volts)}")
     if normal[0].volts > -SPAN + SPAN_TOLERANCE or normal[-1].volts < SPAN - SPAN_TOLERANCE:
         raise HresError(f"{path}: V runs from {millivolts(normal[0].volts)} to {millivolts(normal[-1].volts)}, "
                         f"short of {millivolts(-SPAN)} or {millivolts(SPAN)}")

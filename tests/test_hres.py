@@ -60,6 +60,25 @@ def test_tanh_resistor(tmp_path, capsys):
     assert lines[4].startswith(("V/I deviates most at -50.0 mV", "V/I deviates most at +50.0 mV"))
 
 
+# deviations keep their size whichever way the curve bends
+
+def test_current_growing_faster_than_linear(tmp_path, capsys):
+    # 10 MOhm with 5.6 nA at 50 mV: V/I is 8.93 MOhm and dV/dI from 40 to 50 mV is 6.25 MOhm
+    lines = printed(tmp_path, capsys, "superlinear.txt")
+    assert lines[:3] == ["r0_mohm = 10.00", "r_dev_pct = 10.71", "r_inc_dev_pct = 37.50"]
+
+
+def test_r0_spans_both_sides_of_zero(tmp_path, capsys):
+    # 1.1 nA at +10 mV and 0.9 nA at -10 mV, so 20 mV over 2 nA
+    assert printed(tmp_path, capsys, "uneven_centre.txt")[0] == "r0_mohm = 10.00"
+
+
+def test_points_past_50_mv_left_out(tmp_path, capsys):
+    # 3 nA at +-60 mV would be a deviation of 100 %
+    lines = printed(tmp_path, capsys, "wide_sweep.txt")
+    assert lines[:4] == ["r0_mohm = 10.00", "r_dev_pct = 0.00", "r_inc_dev_pct = 0.00", "hoff_share_pct = 0.10"]
+
+
 # limit
 
 @pytest.mark.parametrize("sweeps, line", [
@@ -109,8 +128,14 @@ def test_off_share_on_either_side(tmp_path, capsys, sweeps, share, where):
     ("two_rows.txt", "hres.txt:13: a sweep with 2 rows, fewer than three"),
     ("missing_off_point.txt", "hres.txt: the sweeps have 11 and 10 points"),
     ("different_points.txt", "hres.txt:21: V is +25.0000 mV where the normal sweep has +20.0000 mV"),
-    ("no_zero.txt", "hres.txt: no point at V = 0, the nearest is -10.0 mV"),
+    ("no_zero.txt", "hres.txt: no point at V = 0, the nearest is -10000.0 uV"),
     ("short_sweep.txt", "hres.txt: V runs from -50.0 mV to +40.0 mV, short of -50.0 mV or +50.0 mV"),
+    ("short_low.txt", "hres.txt: V runs from -40.0 mV to +50.0 mV, short of -50.0 mV or +50.0 mV"),
+    ("short_low_by_half.txt", "hres.txt: V runs from -49.5 mV to +50.0 mV, short of -50.0 mV or +50.0 mV"),
+    ("short_high.txt", "hres.txt: V runs from -50.0 mV to +49.5 mV, short of -50.0 mV or +50.0 mV"),
+    ("centre_off.txt", "hres.txt: no point at V = 0, the nearest is +2.0 uV"),
+    ("repeated_normal.txt", "hres.txt:10: V does not increase"),
+    ("repeated_off.txt", "hres.txt:22: V does not increase"),
     ("swapped.txt", "hres.txt:2: I is 5e-09 A at V = -50.0 mV, so the current sense is swapped"),
     ("open.txt", "hres.txt:2: I is 0 A at V = -50.0 mV, so the current sense is swapped or the resistor is open"),
     ("flat.txt", "hres.txt:12: dV/dI is not finite"),
