@@ -12,14 +12,17 @@ ROOT = Path(__file__).parent.parent
 LEVELS = ["0.20", "0.30", "0.35"]
 
 
+ONE_LEVEL = ["0.30"]
+
+
 def run_case(tmp_path, waveforms):
     if waveforms is not None:
         shutil.copy(CASES / waveforms, tmp_path / "step.txt")
     return {"SIGNOFF_DIR": str(tmp_path)}
 
 
-def printed(tmp_path, capsys, waveforms):
-    assert step.main(LEVELS, run_case(tmp_path, waveforms)) == 0
+def printed(tmp_path, capsys, waveforms, levels=LEVELS):
+    assert step.main(levels, run_case(tmp_path, waveforms)) == 0
     return capsys.readouterr().out.splitlines()
 
 
@@ -62,6 +65,23 @@ def test_settles_inside_half_window(tmp_path, capsys):
     assert printed(tmp_path, capsys, "settles_in_half.txt")[1] == "settle_us = 34.00"
 
 
+def test_final_value_is_the_last_sample(tmp_path, capsys):
+    # the step from 0.30 V ends at 0.3510 V after 0.3508 V, and peaks at 0.35585 V
+    assert printed(tmp_path, capsys, "last_sample.txt")[0] == "overshoot_pct = 9.70"
+
+
+def test_settling_band(tmp_path, capsys):
+    # OUT is 1.8 mV short at 12 us and on N at 14 us, so it enters the 1 mV band at 12.89 us
+    lines = printed(tmp_path, capsys, "band.txt", ONE_LEVEL)
+    assert lines[:2] == ["overshoot_pct = 0.00", "settle_us = 7.89"]
+
+
+def test_peak_right_after_the_step(tmp_path, capsys):
+    # the first sample after the half crossing is the peak and the only one outside the band
+    lines = printed(tmp_path, capsys, "early_peak.txt", ONE_LEVEL)
+    assert lines[:2] == ["overshoot_pct = 10.00", "settle_us = 0.80"]
+
+
 # broken inputs
 
 @pytest.mark.parametrize("waveforms, message", [
@@ -74,9 +94,21 @@ def test_settles_inside_half_window(tmp_path, capsys):
     ("not_settled.txt", "the step from 0.30 V is still more than 1 mV from its final value 36.0 us after"),
     ("final_off.txt", "the step from 0.35 V: OUT ends 5.30 mV from N"),
     ("no_step.txt", "the step from 0.35 V has no upward step on N"),
+    ("four_steps.txt", "4 transients where 3 steps are expected"),
 ])
 def test_broken_waveforms(tmp_path, capsys, waveforms, message):
     assert message in failure(tmp_path, capsys, waveforms)
+
+
+@pytest.mark.parametrize("waveforms, level, message", [
+    ("downward.txt", "0.35", "the step from 0.35 V has no upward step on N, which ends at 0.3 V"),
+    ("ends_under.txt", "0.30", "the step from 0.30 V: OUT ends -6.10 mV from N"),
+    ("starts_under.txt", "0.30", "the step from 0.30 V starts at 0.2985 V"),
+    ("starts_over.txt", "0.30", "the step from 0.30 V starts at 0.3015 V"),
+    ("repeated_time.txt", "0.30", "step.txt:5: the time does not increase"),
+])
+def test_broken_single_step(tmp_path, capsys, waveforms, level, message):
+    assert message in failure(tmp_path, capsys, waveforms, levels=[level])
 
 
 def test_time_running_back(tmp_path, capsys):
