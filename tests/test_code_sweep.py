@@ -131,6 +131,15 @@ def test_falling_step(tmp_path, capsys):
     ]
 
 
+@pytest.mark.parametrize("table, fall", [
+    ("first_code_falls.txt", "code 1 (0.90 nS after 1.00 nS)"),
+    ("last_code_falls.txt", "code 15 (28.50 nS after 29.00 nS)"),
+])
+def test_fall_at_either_end(tmp_path, capsys, table, fall):
+    lines = printed(capsys, run_case(tmp_path, table))
+    assert lines[4].endswith(f"and G first fails to rise at {fall}")
+
+
 def test_flat_step(tmp_path, capsys):
     environ = edited(tmp_path, "binary.txt", {11: ("1.90000000e-08", "1.70000000e-08")})
     lines = printed(capsys, environ)

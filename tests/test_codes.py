@@ -42,6 +42,8 @@ def test_bit_zero_first():
     ("bit_x.csv", 8, "bit3 is 'x', not 0 or 1"),
     ("node_skipped.csv", 5, "node '4' where node 3 is expected"),
     ("node_swapped.csv", 11, "node '10' where node 9 is expected"),
+    ("node_leading_zero.csv", 5, "node '03' where node 3 is expected"),
+    ("bit_with_space.csv", 5, "bit0 is ' 1', not 0 or 1"),
     ("too_few.csv", 16, "the table ends with 15 of 16 nodes"),
     ("too_many.csv", 18, "a row past the last node 15"),
     ("blank_line.csv", 9, "blank line"),

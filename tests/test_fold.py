@@ -66,6 +66,20 @@ def test_nominal_scales_the_figure(tmp_path, capsys):
     assert printed(tmp_path, capsys, "first_side_least.txt", nominal="8")[0] == "fold_min_pct = 50.00"
 
 
+# pfet readings and small currents
+
+def test_pfets_in_their_own_polarity(tmp_path, capsys):
+    lines = printed(tmp_path, capsys, "own_polarity.txt")
+    assert lines[0] == "fold_min_pct = 80.00"
+    assert lines[1].startswith("least fold f1 to d1 at input 0.20 V: 4.000 nA")
+
+
+def test_zero_current(tmp_path, capsys):
+    lines = printed(tmp_path, capsys, "zero_current.txt")
+    assert lines[0] == "fold_min_pct = 0.00"
+    assert lines[1].startswith("least fold f1 to d1 at input 0.20 V: 0.000 nA")
+
+
 # broken inputs
 
 @pytest.mark.parametrize("log, message", [
@@ -77,6 +91,8 @@ def test_nominal_scales_the_figure(tmp_path, capsys):
     ("not_finite.txt", "nan is not finite"),
     ("negative_current.txt", "negative drain current -6e-09 A in the stack f2 to out at point 0.40"),
     ("backward_flow.txt", "the current of the stack f1 to d1 at point 0.40 flows from d1 to f1"),
+    ("polarity_mixed.txt", "pfet thresholds of both signs at point 0.40"),
+    ("tiny_negative.txt", "negative drain current -1e-15 A in the stack f1 to d1 at point 0.20"),
 ])
 def test_broken_log(tmp_path, capsys, log, message):
     assert message in failure(tmp_path, capsys, log)
