@@ -952,7 +952,7 @@ A code table is a file codes/NAME.csv with the header ``node,bit0,bit1,bit2,bit3
 Read cycle
 ~~~~~~~~~~
 
-The read timing is fixed once for every bench. PRE_N is low from 1.0 to 2.0 µs and READ is high from 3.0 to 4.0 µs, each edge taking 10 ns. PRE_N and READ must never be asserted together, because the precharge and a programmed pull-down would then conduct in series. In the rom_pattern bench every latch crossed half the supply within 12.5 ns of the start of the edge that writes it, at every corner and condition (figure slowest_write_ns, largest at ss_cold with -40 °C and 1.14 V, from ``signoff sim signoff/rnet16.toml rom_pattern`` on the extracted netlists), so each step of 1 µs has about 80 times the time it needs.
+The read timing is fixed once for every bench. PRE_N is low from 1.0 to 2.0 µs and READ is high from 3.0 to 4.0 µs, each edge taking 10 ns. PRE_N and READ must never be asserted together, because the precharge and a programmed pull-down would then conduct in series. In the rom_pattern bench every latch crossed half the supply within 12.5 ns of the start of the edge that writes it, at every corner and condition (figure slowest_write_ns, largest at ss_cold with -40 °C and 1.14 V, from ``signoff sim signoff/rnet16.toml rom_pattern`` on the extracted netlists), so each step of 1 µs has about 80 times the time it needs. The post script fails the run when a latch crosses half the supply towards its bit before the edge that writes it, because such a latch would read right without having been written by the read cycle.
 
 Test arrays and figures
 ~~~~~~~~~~~~~~~~~~~~~~~

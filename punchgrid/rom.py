@@ -269,19 +269,27 @@ def check_singles(waveforms, supply):
 
 
 def write_time(waveforms, net, bit, supply):
-    """Time from the start of the edge that writes a latch to its crossing of half the supply, or None."""
-    start = PRECHARGE[0] if bit == 0 else EVALUATE[0]
+    """Time from the start of the edge that writes a latch to its crossing of half the supply, or None where it
+    crosses only after the read check."""
+    edge = PRECHARGE[0] if bit == 0 else EVALUATE[0]
     column = f"v({net})"
-    previous = (start, waveforms.at(column, start))
+    previous = (START_CHECK, waveforms.at(column, START_CHECK))
     if (previous[1] > supply / 2) == bool(bit):
-        return 0.0
-    for index in range(bisect.bisect_right(waveforms.time, start), len(waveforms.time)):
+        raise RomError(f"{waveforms.path}: v({net}) is on the side of its bit {bit} at {1e6 * START_CHECK:g} us, "
+                       "before the read cycle")
+
+    # a latch that reaches its bit before its own edge was written by something else
+    for index in range(bisect.bisect_right(waveforms.time, START_CHECK), len(waveforms.time)):
         moment, volts = waveforms.time[index], waveforms.columns[column][index]
-        if moment > READ_CHECK:
-            return None
         if (volts > supply / 2) == bool(bit):
             share = (supply / 2 - previous[1]) / (volts - previous[1])
-            return previous[0] + share * (moment - previous[0]) - start
+            crossed = previous[0] + share * (moment - previous[0])
+            if crossed > READ_CHECK:
+                return None
+            if crossed < edge:
+                raise RomError(f"{waveforms.path}: v({net}) crosses half the supply towards its bit {bit} at "
+                               f"{1e6 * crossed:.3f} us, before the edge at {1e6 * edge:g} us that writes it")
+            return crossed - edge
         previous = (moment, volts)
     return None
 

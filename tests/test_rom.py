@@ -159,6 +159,15 @@ def test_read_between_samples(tmp_path, capsys):
     assert lines[3].startswith("wrong bits: checker node 0 bit 1 expected 1 at 1.050 V;")
 
 
+def test_read_between_uneven_samples(tmp_path, capsys):
+    # c0_1 falls from 1.2 V at 8 us to 0.9 V at 9.5 us, so it is 1.0 V at 9 us, two thirds of the way
+    environ = write_run(tmp_path, end={"c0_1": 0.9}, times=[0, 0.9e-6, 3e-6, 4e-6, 8e-6, 9.5e-6, 10e-6])
+    replaced(tmp_path, 6, "v(c0_1)", SUPPLY)
+    lines = printed(capsys, environ)
+    assert lines[0] == "read_errors = 1"
+    assert lines[3].startswith("wrong bits: checker node 0 bit 1 expected 1 at 1.000 V;")
+
+
 # supply current
 
 @pytest.mark.parametrize("currents, figure, larger, smaller", [
@@ -194,7 +203,28 @@ def test_write_time_interpolates():
                               {"v(x)": [0.0, 0.0, 2.4, 1.2], "v(y)": [1.2, 1.2, 1.2, 1.2]})
     assert rom.write_time(waveforms, "x", 1, 1.2) == pytest.approx(20e-9)
     assert rom.write_time(waveforms, "y", 0, 1.2) is None
-    assert rom.write_time(waveforms, "y", 1, 1.2) == 0
+    with pytest.raises(rom.RomError, match=r"run: v\(y\) is on the side of its bit 1 at 0.9 us, before the read cycle"):
+        rom.write_time(waveforms, "y", 1, 1.2)
+
+
+def test_write_before_its_edge(tmp_path, capsys):
+    # c0_1 holds a 1 and flips during the precharge, from 0 V at 0.9 us to 1.2 V at 1.5 us, so it sits on its bit
+    # at its writing edge and reads right
+    environ = write_run(tmp_path, times=[0, 0.9e-6, 1.5e-6, 3e-6, 4e-6, 9e-6, 10e-6])
+    replaced(tmp_path, 4, "v(c0_1)", SUPPLY)
+    replaced(tmp_path, 5, "v(c0_1)", SUPPLY)
+    assert ("rom_pattern.txt: v(c0_1) crosses half the supply towards its bit 1 at 1.200 us, before the edge at 3 us "
+            "that writes it\n") in failure(capsys, environ)
+
+
+def test_write_after_the_read_is_no_write(tmp_path, capsys):
+    # c0_0 holds a 0 and falls only between 9 and 10 us, after the read, so it reads wrong and is not timed
+    environ = write_run(tmp_path, end={"c0_0": SUPPLY})
+    replaced(tmp_path, 7, "v(c0_0)", 0.0)
+    lines = printed(capsys, environ)
+    assert lines[0] == "read_errors = 1" and lines[2] == "slowest_write_ns = 2500.0"
+    assert lines[3].startswith("wrong bits: checker node 0 bit 0 expected 0 at 1.200 V;")
+    assert lines[3].endswith("v(c0_2) is the slowest latch to cross half the supply")
 
 
 def test_current_window(tmp_path, capsys):
@@ -269,8 +299,9 @@ def test_two_runs(tmp_path, capsys):
     assert "rom_pattern.txt: 2 runs where one is expected" in failure(capsys, environ)
 
 
-def test_time_running_back(tmp_path, capsys):
-    environ = write_run(tmp_path, times=[0, 0.9e-6, 3e-6, 2e-6, 9e-6, 10e-6])
+@pytest.mark.parametrize("times", [[0, 0.9e-6, 3e-6, 2e-6, 9e-6, 10e-6], [0, 0.9e-6, 3e-6, 3e-6, 9e-6, 10e-6]])
+def test_time_not_increasing(tmp_path, capsys, times):
+    environ = write_run(tmp_path, times=times)
     assert "rom_pattern.txt:5: the time does not increase" in failure(capsys, environ)
 
 
