@@ -327,7 +327,7 @@ def match_names(names, circuit):
             raise SpiceFileError(f"device {name} is in no cell of the netlist")
         if len(found) > 1:
             raise SpiceFileError(f"device {name} fits {len(found)} transistors once cut to {NAME_WIDTH}"
-                                " characters, so shorter instance names are needed")
+                                 " characters, so shorter instance names are needed")
         matched[name] = found[0]
     absent = [f"{instance}.{path}" for _, instance, path in full if (instance, path) not in matched.values()]
     if absent:
@@ -346,7 +346,7 @@ def by_instance(points, circuit):
             reference = (label, set(readings))
         elif set(readings) != reference[1]:
             raise SpiceFileError(f"point {label} lists {len(readings)} devices, point {reference[0]} "
-                                f"{len(reference[1])}")
+                                 f"{len(reference[1])}")
         local = {instance: {} for instance in circuit}
         for name, (instance, path) in match_names(readings, circuit).items():
             local[instance][path] = readings[name]
@@ -369,7 +369,6 @@ def check_polarity(transistors, readings, label):
     signs = {readings[t.path].vth < 0 for t in transistors if t.kind == "p"}
     if len(signs) > 1:
         raise SpiceFileError(f"pfet thresholds of both signs at point {label}, so the table's polarity is unclear")
-
 
 
 # run folder
