@@ -150,22 +150,15 @@ def test_levels_follow_the_supply(tmp_path, capsys):
     assert printed(capsys, environ)[0] == "read_errors = 0"
 
 
-def test_read_between_samples(tmp_path, capsys):
-    # c0_1 falls from 1.2 V at 8.5 us to 0.9 V at 9.5 us, so it is 1.05 V at 9 us and undecided
-    environ = write_run(tmp_path, end={"c0_1": 0.9}, times=[0, 0.9e-6, 3e-6, 4e-6, 8.5e-6, 9.5e-6, 10e-6])
+@pytest.mark.parametrize("before, volts", [(8.5e-6, "1.050"), (8e-6, "1.000")])
+def test_read_between_samples(tmp_path, capsys, before, volts):
+    # c0_1 falls from 1.2 V to 0.9 V at 9.5 us, so it is undecided at 9 us; from 8 us it is two thirds of the way
+    times = [0, 0.9e-6, 3e-6, 4e-6, before, 9.5e-6, 10e-6]
+    environ = write_run(tmp_path, end={"c0_1": 0.9}, times=times)
     replaced(tmp_path, 6, "v(c0_1)", SUPPLY)
     lines = printed(capsys, environ)
     assert lines[0] == "read_errors = 1"
-    assert lines[3].startswith("wrong bits: checker node 0 bit 1 expected 1 at 1.050 V;")
-
-
-def test_read_between_uneven_samples(tmp_path, capsys):
-    # c0_1 falls from 1.2 V at 8 us to 0.9 V at 9.5 us, so it is 1.0 V at 9 us, two thirds of the way
-    environ = write_run(tmp_path, end={"c0_1": 0.9}, times=[0, 0.9e-6, 3e-6, 4e-6, 8e-6, 9.5e-6, 10e-6])
-    replaced(tmp_path, 6, "v(c0_1)", SUPPLY)
-    lines = printed(capsys, environ)
-    assert lines[0] == "read_errors = 1"
-    assert lines[3].startswith("wrong bits: checker node 0 bit 1 expected 1 at 1.000 V;")
+    assert lines[3].startswith(f"wrong bits: checker node 0 bit 1 expected 1 at {volts} V;")
 
 
 # supply current
