@@ -433,7 +433,51 @@ The previous release folded 5 nA from a sink of two plain units. On a new draw o
      - 0
      - 7.87
 
-**Step response.** The step bench step_follower applies a 50 mV step on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT and reports the worst overshoot over its final value and the worst time from the step until OUT stays within 1 mV of its final value. To first order the follower settles as a single pole of C_load over the gm of one pair side. A schematic run at tt (``signoff sim signoff/rnet16.toml step_follower --corner tt --schematic --samples 0 --out build/signoff/step_tt``) gave a time constant of 1.40 µs from the tail of the step from 0.30 V, a straight-line fit of ln(final − OUT) between 5 and 0.5 mV from the final value. One pair side's six fingers gave 0.532 µS at 0.30 V in the gm study above, and 1 pF/0.532 µS = 1.88 µs, so the fitted tail is 26 % faster than the single pole. The previous release, with half the fold current, fitted 2.03 µs against 1.89 µs. The cause of the difference was not investigated. A response with a second pole near the first decays in its tail at a rate that differs from the dominant pole's, and the overshoot of up to 3.39 % at the cold corners shows such a pole. Settling to 1 mV from a 50 mV step takes ln(50) = 3.9 time constants, 5.5 µs with the fitted and 7.4 µs with the single-pole time constant, against 5.81 to 6.23 µs in the sign-off run at tt. No limit is given for the settling time, so it is printed as a figure only.
+**Step response.** The step bench step_follower applies a 50 mV step on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT and reports the worst overshoot over its final value and the worst time from the step until OUT stays within 1 mV of its final value. A single pole of the 1 pF load over the gm of one pair side, 0.532 µS at 0.30 V in the gm study above, gives 1 pF/0.532 µS = 1.88 µs. A straight-line fit of ln(final − OUT) between 5 and 0.5 mV from the final value of the step from 0.30 V gives 1.40 µs on the schematic (``signoff sim signoff/rnet16.toml step_follower --corner tt --schematic --samples 0 --out build/signoff/step_tt``) and 0.82 µs on the extracted netlists (the same command without ``--schematic``, ``--out build/signoff/step_tt_ext``). The fits were made outside the repository on step.txt of each run. The single pole is the figure that is off. Its gm at the step's operating point is close to right, but the follower has a second pole on the mirror side of the fold, at D1, which makes the closed loop settle faster than the loop's unity-gain frequency. The 1.40 µs is no pole either, because the tail of the 50 mV step still holds two closed-loop modes.
+
+The study bench poles_follower (benches/poles_follower.sp) holds the follower at N = 0.25, 0.30, 0.35 and 0.40 V. At each level it takes the gm of the N side from a copy of the pair held at the operating point and swept by ±0.5 mV on its gate, reads the loop gain as A = H/(1 − H) from the closed-loop gain H of an ac run, and applies a 1 mV step to N. The gm over ω·|A| at 10 kHz gives the capacitance on OUT. The closed-loop poles are a matrix-pencil fit of three exponentials to the deck's 1 mV step from 0.3 to 20 µs after the step (poles.txt in the run folder), made outside the repository. The runs were ``signoff sim signoff/studies.toml poles_follower --corner tt --schematic --samples 0 --out build/signoff/poles_sch`` and the same command without ``--schematic`` (``--out build/signoff/poles_ext``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - At N = 0.35 V, tt
+     - Schematic
+     - Extracted
+   * - gm of one pair side (nS)
+     - 540.6
+     - 540.6
+   * - Capacitance on OUT (pF)
+     - 1.16
+     - 1.19
+   * - Unity-gain frequency of the loop (kHz)
+     - 71.9
+     - 69.6
+   * - 1/ω_u (µs)
+     - 2.21
+     - 2.29
+   * - Phase margin (degrees)
+     - 80.9
+     - 77.5
+   * - Closed-loop poles (Mrad/s)
+     - −0.638 and −1.430
+     - −0.840 ± 0.210j
+   * - Slowest decay of the closed loop (µs)
+     - 1.57
+     - 1.19
+   * - Tail of the 1 mV step, 10 % to 1 % (µs)
+     - 1.58
+     - 1.23
+
+The gm at the step's operating point explains little. One pair side gives 540.6 nS at 0.35 V against 532.45 nS at 0.30 V, which is the gm study's value, so the single pole moves from 1.88 to 1.85 µs. The capacitance on OUT is 1.16 pF on the schematic and 1.19 pF extracted rather than 1 pF, so the loop's unity-gain frequency ω_u corresponds to 2.21 and 2.29 µs.
+
+For a loop with a second pole p2 the closed-loop poles are the roots of s² + p2·s + p2·ω_u = 0, so their sum is p2 and their product over their sum is ω_u. The fitted poles give ω_u = 0.441 Mrad/s on the schematic and 0.446 Mrad/s extracted, within 3 % of the unity-gain frequencies of the ac run (0.452 and 0.438 Mrad/s), and p2 = 2.07 and 1.68 Mrad/s, which is 4.7 and 3.8 times ω_u. On the schematic p2 lies above 4·ω_u, so the roots are real, and the slower one decays with 1.57 µs against the 2.21 µs of ω_u. Extracted, p2 lies below 4·ω_u, so the roots are complex and the response decays at p2/2, with 1.19 µs against 2.29 µs. The fold current sets the gm at D1, so by this reasoning the previous release, with half the fold current, had a lower p2. It was not simulated again for this study.
+
+The deck adds 20 fF to one inner net at a time and repeats the 1 mV step at 0.35 V (probes.txt in the run folder). With the capacitor on D1, F1, F2 and T in turn, the fitted slow pole on the schematic moves from 0.638 to 0.712, 0.676, 0.656 and 0.641 Mrad/s, because a lower p2 brings the two real roots together. Extracted, the sum of the complex pair, which is p2, falls from 1.68 to 1.52, 1.59, 1.68 and 1.67 Mrad/s. The second pole is therefore set on the mirror side of the fold, mostly at the mirror diode D1 and in part at the fold node F1. The deck's tail figures for these runs (tail_us_35_d1 and the like) come from two points of the response and do not separate the modes of a complex pair.
+
+The 50 mV step reaches the same poles. A fit of three exponentials to its tail from 5 mV on, outside the repository on step.txt of the schematic run, gives the slow pole at 0.638 Mrad/s with a faster mode near 1.5 Mrad/s of the same sign, and a straight line through their sum is steeper than the slow pole alone. A line through 2 to 0.2 mV gives 1.47 µs. Extracted, the complex poles make OUT overshoot its final value by 0.15 % in the step from 0.30 V and by 0.27 % in the step from 0.35 V, so ln(final − OUT) is not a straight line and the 0.82 µs of the line fit has no meaning as a time constant. The fit of three exponentials to the extracted tail gives −0.834 ± 0.187j Mrad/s. At sf_cold and ss_cold the same deck on the extracted netlists (``--corner sf_cold``, ``--corner ss_cold``) gives closed-loop poles at −0.821 ± 0.460j and −0.823 ± 0.437j Mrad/s at 0.35 V, with a phase margin of 75.1 and 75.2 degrees, which goes with the larger overshoot at the cold corners.
+
+ngspice's pole-zero analysis was tried in an early form of the deck and returned several hundred poles, many of them near the origin and some with a positive real part, so its result is not used. An open loop broken at the feedback gate was not run, because that gate lies inside the follower cell. A = H/(1 − H) also holds the capacitive path from N to OUT, which turns the phase of A back above about 300 kHz, so the deck reads the loop gain only up to its unity-gain frequency. Settling to 1 mV from a 50 mV step takes ln(50) = 3.9 time constants, 4.7 µs with the extracted 1.19 µs, against 5.81 to 6.23 µs in the sign-off run at tt. No limit is given for the settling time, so it is printed as a figure only.
 
 Offset
 ~~~~~~
