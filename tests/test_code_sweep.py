@@ -167,24 +167,15 @@ def test_broken_table(tmp_path, capsys, table, message):
     assert message in failure(capsys, run_case(tmp_path, table))
 
 
-def test_code_between_steps(tmp_path, capsys):
-    environ = edited(tmp_path, "binary.txt", {4: ("2.00000000e+00", "2.50000000e+00")})
-    assert "code_sweep.txt:4: code 2.5 where 2 is expected" in failure(capsys, environ)
-
-
-def test_infinite_conductance(tmp_path, capsys):
-    environ = edited(tmp_path, "binary.txt", {17: (" 3.10000000e-08", " inf")})
-    assert "code_sweep.txt:17: inf is not finite" in failure(capsys, environ)
-
-
-def test_ratio_overflows(tmp_path, capsys):
-    environ = edited(tmp_path, "binary.txt", {2: ("1.00000000e-09", "1.00000000e-320")})
-    assert "code_sweep.txt: G(15)/G(0) is not finite" in failure(capsys, environ)
-
-
-def test_nanosiemens_overflow(tmp_path, capsys):
-    environ = edited(tmp_path, "binary.txt", {2: ("1.00000000e-09", "1.00000000e+300")})
-    assert "code_sweep.txt: G(0) in nS is not finite" in failure(capsys, environ)
+@pytest.mark.parametrize("line, old, new, message", [
+    (4, "2.00000000e+00", "2.50000000e+00", "code_sweep.txt:4: code 2.5 where 2 is expected"),
+    (17, " 3.10000000e-08", " inf", "code_sweep.txt:17: inf is not finite"),
+    (2, "1.00000000e-09", "1.00000000e-320", "code_sweep.txt: G(15)/G(0) is not finite"),
+    (2, "1.00000000e-09", "1.00000000e+300", "code_sweep.txt: G(0) in nS is not finite"),
+])
+def test_edited_table_refused(tmp_path, capsys, line, old, new, message):
+    environ = edited(tmp_path, "binary.txt", {line: (old, new)})
+    assert message in failure(capsys, environ)
 
 
 def test_expected_header():
