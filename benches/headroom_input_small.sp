@@ -3,16 +3,14 @@ rnet16_input_stage on rnet16_bias at code 0, tracking and headroom in unity gain
 .include build/spice/rnet16_input_stage.spice
 .param vdd=1.2
 .param ireff=80n
-.param irefr=100n
 .param irefg=40n
 .param code=0
 
-xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
+xbias vdd 0 ireff vbp hoff hoff_n irefg rnet16_bias
 xdut vdd 0 s n irefg b0 b1 b2 b3 rnet16_input_stage
 vsupply vdd 0 {vdd}
 vs s 0 0.3
 ireference vdd ireff {ireff}
-iresistor vdd irefr {irefr}
 itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 cload n 0 1p
