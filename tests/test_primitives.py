@@ -11,7 +11,7 @@ from punchgrid.devices import ParameterError
 from punchgrid.layout import Cell
 from punchgrid.magic import FAR_NM, Rect
 from punchgrid.primitives.guard_ring import guard_ring
-from punchgrid.primitives.matched_pair import matched_pair
+from punchgrid.primitives.matched_pair import PAD_GAP, device_row, matched_pair
 from punchgrid.primitives.ratio_mirror import ratio_mirror
 
 ROOT = Path(__file__).parent.parent
@@ -196,6 +196,64 @@ def test_spice_has_one_line_per_finger(kind, w, l):
         assert words[4:6] == ["B", f"sky130_fd_pr__{kind}"]
         assert float(words[6].removeprefix("w=")) == w and float(words[7].removeprefix("l=")) == l
     assert not re.search(r"\b(m|nf)\s*=", primitive.spice)
+
+
+# rows with the source below
+
+BELOW_ROWS = [dict(), dict(fingers=3, series=1), dict(kind="pfet_01v8_lvt"), dict(w=0.42, l=0.5, dummy_l=None),
+              dict(diode=True), dict(drain_left=True, fingers=3, series=1)]
+
+
+def below(**options):
+    arguments = dict(name="row", kind="nfet_01v8_lvt", w=2, l=2, fingers=2, series=2, dummy_l=0.5, source_below=True)
+    arguments.update(options)
+    return device_row(**arguments)
+
+
+def diffusion_bottom(primitive):
+    return {5 * int(y) - FAR_NM for y in re.findall(r"^pg_finger \S+ \$params \S+ \d+ (\d+)$", primitive.tcl, re.M)}
+
+
+@pytest.mark.parametrize("options", BELOW_ROWS)
+def test_source_below_keeps_the_devices_and_shortens_the_row(options):
+    row, standard = below(**options), below(**options, source_below=False)
+    assert row.spice == standard.spice and row.ports == standard.ports
+    assert row.width_nm == standard.width_nm and row.height_nm < standard.height_nm
+
+
+@pytest.mark.parametrize("options", BELOW_ROWS)
+def test_source_below_bar_runs_under_the_diffusion(options):
+    row = below(**options)
+    w_nm = int(options.get("w", 2) * 1000)
+    (bottom,) = diffusion_bottom(row)
+    sources = row.pins["S"]
+    assert [(rect.x0, rect.x1) for rect in sources] == [(0, 320), (row.width_nm - 320, row.width_nm)]
+    assert all(rect.y1 == bottom - PAD_GAP for rect in sources)
+    bar = [rect for rect in rects_of(row.tcl, "m1") if rect.x0 == 0 and rect.x1 == row.width_nm]
+    assert [(rect.y0, rect.y1) for rect in bar] == [(sources[0].y0, sources[0].y1)]
+    # the drains and gates stay above the diffusion, PAD_GAP clear of the source strips' metal
+    assert all(rect.y0 >= bottom + w_nm for net in set(row.pins) - {"S"} for rect in row.pins[net])
+    for rect in row.pins["DA"]:
+        if rect.x1 - rect.x0 > 320:
+            assert rect.y0 >= bottom + w_nm + PAD_GAP
+
+
+@pytest.mark.parametrize("options", BELOW_ROWS)
+def test_source_below_pads_clear_each_other(options):
+    row = below(**options)
+    pads = [(net, rect) for net, rects in row.pins.items() for rect in rects]
+    for index, (net, rect) in enumerate(pads):
+        for other_net, other in pads[index + 1:]:
+            if net != other_net:
+                gap = max(other.x0 - rect.x1, rect.x0 - other.x1, other.y0 - rect.y1, rect.y0 - other.y1)
+                assert gap >= 140, (net, other_net)
+        assert 0 <= rect.y0 < rect.y1 <= row.height_nm
+
+
+@pytest.mark.parametrize("value", [1, "yes", None])
+def test_source_below_rejects(value):
+    with pytest.raises(ParameterError, match="^source_below: "):
+        below(source_below=value)
 
 
 # parameter errors

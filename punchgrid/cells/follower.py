@@ -1,52 +1,93 @@
-from ..floorplan import Part, Router, Row, place
+from ..floorplan import M2_RISER_HALF, Part, Router, Row, place
 from ..floorplan import heights as floorplan_heights
 from ..layout import Cell
 from ..magic import Rect
 from ..primitives.guard_ring import tap_strip
-from ..primitives.matched_pair import LI_HALF, device_row, matched_pair
+from ..primitives.matched_pair import LI_HALF, PAD_GAP, PAD_HALF, STRIP_HALF_M1, device_row, matched_pair
 from .examples import TEMPLATES
 from .lines import LINES, PITCH
 
 NAME = "rnet16_follower"
-COLUMN_GAP = 800
+
+# Vertical steps of the floorplan in nm, each the least that the rules allow.
+# The pair's lower drain bar keeps the metal-1 spacing to the VSS rail.
+RAIL_GAP = 140
+# The sinks stand in a column at the pair's right edge, and the pads and bars at their ends lie between the pair's,
+# so that the column abuts the pair and the next node's pair. The first sink's source bar lies on the
+# rail with its diffusion 270 nm clear of the tap. SINK_GAP leaves the first sink's drain jog a via pad between its
+# diffusion and the second sink's source bar, and the cascodes' poly keeps 210 nm from the second sink's gate contacts.
+SINK_DROP = -265
+SINK_GAP = 165
+CASCODE_DROP = -135
+# The tail's source bar keeps the metal-1 spacing to the pair's source pads.
+ROW_GAP = 140
+# Above the tail and the first source, from the bottom of their row: the capacitor's poly 210 nm over the first
+# source's gate contacts, the second source's poly 210 nm over the tail's, and the VDD rail's metal 140 nm over the
+# gate pads at the top of the capacitor and the second source.
+CAP_LIFT = 1_665
+SOURCE_LIFT = 2_760
+RAIL_OVERLAP = 40
+
+# Horizontal steps in nm. The cascodes' n-well keeps the 825 nm of hvi.5 from the pair's thick-oxide diffusion.
+CASCODE_INDENT = 300
 CASCODE_GAP = 300
-SOURCE_GAP = 780
-OUT_JOG = 1200
+TAIL_GAP = 300
+CAP_GAP = 300
+
+# n-well: the cascodes' part reaches below their generators' wells and stops short of the next node's pair on the
+# right; the first source's part ends past that source
+WELL_BELOW = 100
+WELL_INSIDE = 190
+WELL_RIGHT = 27_500
+WELL_PAST = 300
+
+# metal-3 tracks of the nets without a line, in nm from the cell's bottom edge: OUT under the line IREFF, VG and F1
+# over the cascodes, D1 and F2 over the first source; N lies at the height of its gate pad
+TRACKS = {"OUT": 1_300, "VG": 7_300, "F1": 8_600, "D1": 10_000, "F2": 10_700}
+# riser of T from a pad on the pair's source bar to the tail's drain bar
+T_X = 6_000
+# risers to the VSS rail from the tail's source bar and from the second sink's
+TAIL_VSS_X = 1_500
+SINK_VSS_X = 28_800
 
 
 def primitives():
-    source = dict(kind="pfet_01v8_lvt", w=0.84, l=5, fingers=1, series=4, dummy_l=0.5)
-    mirror = dict(kind="nfet_01v8_lvt", w=0.84, l=8, fingers=1, dummy_l=0.5)
+    source = dict(kind="pfet_01v8_lvt", w=0.84, l=5, fingers=1, series=3, dummy_l=0.5)
+    sink = dict(kind="nfet_01v8_lvt", w=2, l=2, fingers=2, series=2, dummy_l=0.5, source_below=True)
     return {
-        "pair": matched_pair(f"{NAME}_pair", "nfet_03v3_nvt", 10, 0.9, 6),
+        "pair": matched_pair(f"{NAME}_pair", "nfet_03v3_nvt", 5, 0.9, 6),
         "source": device_row(f"{NAME}_source", **source),
-        "source_flipped": device_row(f"{NAME}_source_flipped", **source, drain_left=True),
-        "cascode": device_row(f"{NAME}_cascode", "pfet_01v8_lvt", 0.75, 0.5, 1, series=2),
-        "mirror_low": device_row(f"{NAME}_mirror_low", **mirror),
-        "mirror_high": device_row(f"{NAME}_mirror_high", **mirror, drain_left=True),
-        "mirror_diode": device_row(f"{NAME}_mirror_diode", **mirror, diode=True, drain_left=True),
-        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 2, 2, 3, dummy_l=0.5),
+        "cascode": device_row(f"{NAME}_cascode", "pfet_01v8_lvt", 1.5, 0.5, 1, series=2),
+        "sink": device_row(f"{NAME}_sink", **sink),
+        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 2, 2, 3, dummy_l=0.5, source_below=True),
+        "cap": device_row(f"{NAME}_cap", "pfet_01v8_lvt", 2, 2, 2, dummy_l=0.5, source_below=True),
         "ground": tap_strip(f"{NAME}_ground", "substrate", PITCH / 1000),
         "supply": tap_strip(f"{NAME}_supply", "well", PITCH / 1000),
     }
 
 
 def floorplan(parts):
-    """The pair with the tail and the mirror's four rows in a column beside it, then the sources with a cascode at
-    each row's end. Each mirror device is two rows in series, the output below the diode."""
-    column = parts["pair"].width_nm + COLUMN_GAP
+    """The column at the pair's right edge first: the two sinks and above them the two cascodes. Then the pair, which
+    steps back down to the rail, the tail and the first source over it, the MOS capacitor over the first source, and
+    the second source over the tail. Rows that share a height with an earlier one step down with a negative gap."""
+    pair, sink, cascode = parts["pair"], parts["sink"], parts["cascode"]
+    tail, source, cap = parts["tail"], parts["source"], parts["cap"]
+    column = pair.width_nm
+    column_top = SINK_DROP + 2 * sink.height_nm + SINK_GAP + CASCODE_DROP + cascode.height_nm
+    row_height = max(tail.height_nm, source.height_nm)
     return [
         Row((Part("ground", parts["ground"]),)),
-        Row((Part("pair", parts["pair"]), Part("tail", parts["tail"], gap=COLUMN_GAP)), gap=300),
-        Row((Part("out_low", parts["mirror_low"]),), gap=300 - parts["pair"].height_nm + parts["tail"].height_nm,
-            indent=column),
-        Row((Part("out_high", parts["mirror_high"]),), gap=300, indent=column),
-        Row((Part("diode_high", parts["mirror_diode"]),), gap=300, indent=column),
-        Row((Part("diode_low", parts["mirror_low"]),), gap=300, indent=column),
-        Row((Part("source1", parts["source"]), Part("cascode1", parts["cascode"], gap=CASCODE_GAP)),
-            gap=SOURCE_GAP),
-        Row((Part("cascode2", parts["cascode"]), Part("source2", parts["source_flipped"], gap=CASCODE_GAP)), gap=500),
-        Row((Part("supply", parts["supply"]),), gap=300),
+        Row((Part("sink1", sink),), gap=SINK_DROP, indent=column),
+        Row((Part("sink2", sink),), gap=SINK_GAP, indent=column),
+        Row((Part("cascode1", cascode), Part("cascode2", cascode, gap=CASCODE_GAP)), gap=CASCODE_DROP,
+            indent=column + CASCODE_INDENT),
+        Row((Part("pair", pair),), gap=RAIL_GAP - column_top),
+        Row((Part("tail", tail), Part("source1", source, gap=TAIL_GAP)), gap=ROW_GAP),
+        Row((Part("cap", cap),), gap=CAP_LIFT - row_height, indent=source.width_nm + CAP_GAP),
+        Row((Part("source2", source),), gap=SOURCE_LIFT - CAP_LIFT - cap.height_nm),
+        Row((Part("supply", parts["supply"]),),
+            gap=max(CAP_LIFT + cap.height_nm, SOURCE_LIFT + source.height_nm) - RAIL_OVERLAP - SOURCE_LIFT
+            - source.height_nm),
     ]
 
 
@@ -59,73 +100,76 @@ def follower():
     parts = primitives()
     cell = Cell(NAME)
     placed, top = place(cell, floorplan(parts))
-    pair, tail = placed["pair"], placed["tail"]
-    out_low, out_high = placed["out_low"], placed["out_high"]
-    diode_high, diode_low = placed["diode_high"], placed["diode_low"]
-    sources = placed["source1"], placed["source2"]
+    pair, tail, cap = placed["pair"], placed["tail"], placed["cap"]
+    sinks = placed["sink1"], placed["sink2"]
     cascodes = placed["cascode1"], placed["cascode2"]
+    sources = placed["source1"], placed["source2"]
     ground, supply = placed["ground"].pin("B"), placed["supply"].pin("B")
-    cell.add(Rect("nwell", 0, sources[0].y - 300, PITCH, top))
+
+    # one n-well: the cascodes in the column, the first source and the capacitor beside the tail, and the second
+    # source's row with the VDD rail
+    cell.add(Rect("nwell", cascodes[0].x + WELL_INSIDE, cascodes[0].y + WELL_BELOW, WELL_RIGHT,
+                  sources[0].y + 2 * WELL_BELOW),
+             Rect("nwell", sources[0].x, sources[0].y + WELL_BELOW, sources[0].box[2] + WELL_PAST, top),
+             Rect("nwell", 0, sources[1].y + WELL_BELOW, PITCH, top))
 
     router = Router(cell)
     track = dict(LINES)
-    pair_top = pair.y + parts["pair"].height_nm
-    track.update({"T": pair_top - 2725, "N": pair_top - 2025, "OUT": pair_top - 1275, "D1": sources[0].y - 275,
-                  "VDD": sources[0].y - 275, "F1": sources[0].y + 1325, "F2": sources[1].y - 250})
+    track.update(TRACKS)
 
-    # supplies
-    tail_s = tail.pin("S")
-    router.riser("VSS", tail_s.centre[0], tail_s.centre[1], to_y=ground.centre[1])
-    for row in (out_low, diode_low):
-        strip = row.pin("S")
-        router.riser("VSS", strip.centre[0], strip.centre[1], to_y=ground.centre[1])
-    upper_s = sources[1].pin("S")
-    cell.add(Rect("m1", upper_s.x0, upper_s.y0, upper_s.x1, supply.y1))
-    lower_s = sources[0].pin("S")
-    router.riser("VDD", lower_s.centre[0], lower_s.centre[1], track["VDD"])
-    router.riser("VDD", PITCH // 4, supply.centre[1], track["VDD"])
-
-    # tail to the pair's common source, through a pad on its top bar
-    tail_d, pair_s = tail.pin("DA"), pair.pin("S", 1)
-    s_x = pair_s.x0 - 600
-    cell.add(Rect("mcon", s_x - LI_HALF, pair_s.centre[1] - LI_HALF, s_x + LI_HALF, pair_s.centre[1] + LI_HALF))
-    router.riser("T", s_x, pair_s.centre[1], track["T"])
-    router.riser("T", tail_d.x0 + 800, tail_d.centre[1], track["T"])
+    # supplies: the first sink's source bar lies on the VSS rail
+    for x, row in ((TAIL_VSS_X, tail), (SINK_VSS_X, sinks[1])):
+        router.riser("VSS", x, row.pin("S").centre[1], to_y=ground.centre[1])
+    strip = sources[0].pin("S")
+    router.riser("VDD", strip.centre[0], strip.centre[1], to_y=supply.centre[1])
+    strip = sources[1].pin("S")
+    cell.add(Rect("m1", strip.x0, strip.y0, strip.x1, supply.y1))
+    # the capacitor's drain strip joins its source bar to the rail
+    drain, bar = cap.pin("DA"), cap.pin("S")
+    x = drain.centre[0]
+    cell.add(Rect("m1", x - STRIP_HALF_M1, bar.y0, x + STRIP_HALF_M1, supply.y1))
 
     # bias lines
-    tail_g = tail.pin("GA", 1)
-    router.riser("IREFF", tail_g.centre[0], tail_g.centre[1], track["IREFF"])
-    for gate in (sources[0].pin("GA", 1), sources[1].pin("GA"), cascodes[0].pin("GA"), cascodes[1].pin("GA", 1)):
+    for sink in sinks:
+        gate = sink.pin("GA")
+        router.riser("IREFF", gate.centre[0], gate.centre[1], track["IREFF"])
+    for gate in (cascodes[0].pin("GA"), cascodes[1].pin("GA"), sources[0].pin("GA"), sources[1].pin("GA", 1)):
         router.riser("VBP", gate.centre[0], gate.centre[1], track["VBP"])
 
-    # mirror, every gate on the diode by a metal-1 bar at the column's left end, and each device's two rows
-    # joined where its chain turns
-    low, high = out_low.pin("GA"), diode_low.pin("GA")
-    cell.add(Rect("m1", low.x0, low.y0, high.x1, high.y1))
-    for upper, lower, net in ((out_high, out_low, "MO"), (diode_high, diode_low, "MD")):
-        top_pin, bottom_pin = upper.pin("S"), lower.pin("DA")
-        router.riser(net, top_pin.centre[0], top_pin.centre[1], to_y=bottom_pin.centre[1])
-    gate = diode_low.pin("GA", 1)
-    router.riser("D1", gate.centre[0], gate.centre[1], track["D1"])
-    drain = cascodes[0].pin("DA")
-    router.riser("D1", drain.centre[0], drain.centre[1], track["D1"])
+    # tail to the pair's common source, through a pad on its top bar
+    t_y = pair.pin("S").centre[1]
+    cell.add(Rect("mcon", T_X - LI_HALF, t_y - LI_HALF, T_X + LI_HALF, t_y + LI_HALF))
+    router.riser("T", T_X, t_y, to_y=tail.pin("DA").centre[1])
 
-    # output: mirror, feedback gate and the F2 cascode; the mirror's pin is carried right on metal 1, clear of
-    # the ground riser of the upper rows
-    out = out_high.pin("DA")
-    cell.add(Rect("m1", out.x0, out.y0, out.x1 + OUT_JOG, out.y1))
-    router.riser("OUT", out.x1 + OUT_JOG - 160, out.centre[1], track["OUT"])
-    for pin in (pair.pin("GB"), cascodes[1].pin("DA")):
+    # D1: the first sink's drain, carried on metal 1 above its diffusion, PAD_GAP clear of its strips and of the
+    # second sink's source bar, to the column of the D1 cascode's drain; and the gates of the tail and the capacitor
+    drain = sinks[0].pin("DA")
+    cascode_drain = cascodes[0].pin("DA")
+    x = cascode_drain.centre[0]
+    jog_top = sinks[1].y - PAD_GAP
+    cell.add(Rect("m1", x - PAD_HALF, drain.y0 + PAD_GAP, drain.x1, jog_top))
+    jog_y = (jog_top - PAD_HALF) // 5 * 5
+    router.riser("D1", x, jog_y, to_y=cascode_drain.centre[1])
+    router.riser("D1", x, cascode_drain.centre[1], track["D1"])
+    for gate in (tail.pin("GA", 1), cap.pin("GA")):
+        router.riser("D1", gate.centre[0], gate.centre[1], track["D1"])
+
+    # output: the second sink's drain, the feedback gate; VG from the second cascode's drain
+    for pin in (sinks[1].pin("DA"), pair.pin("GB", 1)):
         router.riser("OUT", pin.centre[0], pin.centre[1], track["OUT"])
+    pin = cascodes[1].pin("DA")
+    router.riser("VG", pin.centre[0], pin.centre[1], track["VG"])
 
-    # input
+    # input, on a track at the height of its gate pad
     gate = pair.pin("GA", 1)
+    track["N"] = gate.centre[1]
     router.riser("N", gate.centre[0], gate.centre[1], track["N"])
 
     # fold nodes
-    pair_da, pair_db = pair.pin("DA"), pair.pin("DB")
-    router.riser("F1", pair_da.x1 - 600, pair_da.centre[1], track["F1"])
-    router.riser("F2", pair_db.x1 - 1800, pair_db.centre[1], track["F2"])
+    bar = pair.pin("DA")
+    router.riser("F1", bar.x1 - PAD_HALF, bar.centre[1], track["F1"])
+    bar = pair.pin("DB")
+    router.riser("F2", bar.x1 - PAD_HALF, bar.centre[1], track["F2"])
     for net, source, cascode in (("F1", sources[0], cascodes[0]), ("F2", sources[1], cascodes[1])):
         for pin in (source.pin("DA"), cascode.pin("S")):
             router.riser(net, pin.centre[0], pin.centre[1], track[net])
@@ -139,12 +183,15 @@ def follower():
         router.track(net, y, 0, PITCH) if net in LINES else router.track(net, y, *spans[net])
     router.check()
 
-    # ports on metal of the top cell
+    # ports on metal of the top cell, and labels on the inner nets that the benches probe
     for name, pad in (("VDD", supply), ("VSS", ground)):
         cell.add(pad)
         cell.port(name, pad)
-    for name in ("N", "OUT", "IREFF", "VBP"):
+    for name in ("N", "OUT", "VG", "IREFF", "VBP"):
         cell.port(name, router.track_of(name))
+    for name in ("D1", "F1"):
+        cell.label(name, router.track_of(name))
+    cell.label("T", Rect("m2", T_X - M2_RISER_HALF, t_y - M2_RISER_HALF, T_X + M2_RISER_HALF, t_y + M2_RISER_HALF))
 
     spice = TEMPLATES.get_template(f"{NAME}.spice.j2").render(parts={key: part.name for key, part in parts.items()})
     netlist = "".join(part.spice for part in parts.values()) + spice

@@ -135,16 +135,22 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
 
 
 def device_row(name=None, kind=None, w=None, l=None, fingers=None, series=1, diode=False, dummy_l=None, drain_left=False,
-               kit=devices.KIT):
-    """One device of parallel fingers on one diffusion, each finger a chain of series fingers."""
+               source_below=False, kit=devices.KIT):
+    """One device of parallel fingers on one diffusion, each finger a chain of series fingers.
+
+    source_below puts the common source on a metal-1 bar under the diffusion, and the drain bar level with the gate
+    bar above it, which saves the landing and the source bar over the drains."""
     devices.kit(kit)
+    if not isinstance(source_below, bool):
+        raise devices.ParameterError(f"source_below: {source_below!r} is not True or False")
     device, w_nm, l_nm = sizes(name, kind, w, l)
     dummy_nm = dummy_length(device, l_nm, dummy_l)
     fingers = devices.count(fingers, "fingers")
     series = devices.count(series, "series")
     ports = ["DA", "S", "B"] if diode else ["DA", "GA", "S", "B"]
     return row(name, device, w_nm, l_nm, ["A"] * fingers, series, {"A": True}, {"A": "DA" if diode else "GA"}, ports,
-               diodes={"A"} if diode else (), dummy_nm=dummy_nm, order=("D", "S") if drain_left else ("S", "D"))
+               diodes={"A"} if diode else (), dummy_nm=dummy_nm, order=("D", "S") if drain_left else ("S", "D"),
+               source_below=source_below)
 
 
 def dummy_length(device, l_nm, dummy_l):
@@ -165,7 +171,7 @@ def sizes(name, kind, w, l):
 
 
 def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), template="matched_pair.spice.j2", dummy_nm=None,
-        order=("S", "D"), nets=None):
+        order=("S", "D"), nets=None, source_below=False):
     """One diffusion of fingers along x, with a dummy at each end and the nets brought out on bars.
 
     A cut in the legs starts a new diffusion, and the caller then names the net of every strip in nets."""
@@ -205,19 +211,26 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
     width = strip_x[-1] + END
 
     # vertical stack, with the diffusion at 0 to w
-    up = ["S"] + [net for net, letter in drains.items() if top[letter] and letter not in diodes]
+    up = [] if source_below else ["S"]
+    up += [net for net, letter in drains.items() if top[letter] and letter not in diodes]
     down = [net for net, letter in drains.items() if not top[letter]]
     stacked_up = any(len(strips_of[net]) > 1 for net in up)
     stacked_down = any(len(strips_of[net]) > 1 for net in down)
     gap = device.gate_to_polycont_nm
     gate_top = w_nm + gap
     landing = gate_top + LANDING_RISE
-    drain_top = landing + DRAIN_RISE
+    # with the source below, the drain bar crosses the gate bar on metal 1, clear of the gate's end pads and
+    # PAD_GAP above the source strips' metal, which reaches the diffusion's top edge
+    drain_top = max(gate_top, w_nm + PAD_GAP + PAD_HALF) if source_below else landing + DRAIN_RISE
     source_bar = drain_top + SOURCE_RISE
+    source_below_bar = -(PAD_GAP + PAD_HALF)
     gate_bottom = -gap
     drain_bottom = gate_bottom - DRAIN_DROP
     floor = drain_bottom - PAD_HALF if stacked_down else min(gate_bottom - PAD_HALF, -SINGLE_PAD)
     ceiling = source_bar + PAD_HALF if stacked_up else max(gate_top + PAD_HALF, w_nm + SINGLE_PAD)
+    if source_below:
+        floor = min(floor, source_below_bar - PAD_HALF)
+        ceiling = max((drain_top if stacked_up else gate_top) + PAD_HALF, w_nm + SINGLE_PAD)
     left_pad = (0, END - STRIP_HALF_M1 - PAD_GAP)
     right_pad = (width - left_pad[1], width)
 
@@ -284,8 +297,17 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
         rects.append(bar)
         pin(net, bar)
 
-    # common source, lifted to local interconnect above the drain bars
-    if stacked_up:
+    # common source, on a metal-1 bar under the diffusion (the dummies' ties keep PAD_GAP above it) or lifted to
+    # local interconnect above the drain bars
+    if source_below:
+        y = source_below_bar
+        for index in strips_of["S"]:
+            x = strip_x[index]
+            rects.append(Rect("m1", x - STRIP_HALF_M1, y, x + STRIP_HALF_M1, min(2 * STRIP_HALF_M1, w_nm)))
+        rects.append(Rect("m1", 0, y - PAD_HALF, width, y + PAD_HALF))
+        for pad_x0, pad_x1 in (left_pad, right_pad):
+            pin("S", Rect("m1", pad_x0, y - PAD_HALF, pad_x1, y + PAD_HALF))
+    elif stacked_up:
         for index in strips_of["S"]:
             x = strip_x[index]
             rects += [Rect("m1", x - STRIP_HALF_M1, w_nm, x + STRIP_HALF_M1, landing + 145),
