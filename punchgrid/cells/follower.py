@@ -41,9 +41,9 @@ WELL_INSIDE = 190
 WELL_RIGHT = 27_500
 WELL_PAST = 300
 
-# metal-3 tracks of the nets without a line, in nm from the cell's bottom edge: OUT under the line IREFF, VG and F1
-# over the cascodes, D1 and F2 over the first source; N lies at the height of its gate pad
-TRACKS = {"OUT": 1_300, "VG": 7_300, "F1": 8_600, "D1": 10_000, "F2": 10_700}
+# metal-3 tracks of the nets without a line, in nm from the cell's bottom edge: OUT under the line IREFF, VG over the
+# cascodes, F1 over the pair, D1 and F2 over the first source; N lies at the height of its gate pad
+TRACKS = {"OUT": 1_300, "VG": 7_300, "F1": 10_000, "D1": 12_000, "F2": 12_700}
 # riser of T from a pad on the pair's source bar to the tail's drain bar
 T_X = 6_000
 # risers to the VSS rail from the tail's source bar and from the second sink's
@@ -55,7 +55,7 @@ def primitives():
     source = dict(kind="pfet_01v8_lvt", w=0.84, l=5, fingers=1, series=3, dummy_l=0.5)
     sink = dict(kind="nfet_01v8_lvt", w=2, l=2, fingers=2, series=2, dummy_l=0.5, source_below=True)
     return {
-        "pair": matched_pair(f"{NAME}_pair", "nfet_03v3_nvt", 5, 0.9, 6),
+        "pair": matched_pair(f"{NAME}_pair", "nfet_03v3_nvt", 7, 0.9, 6),
         "source": device_row(f"{NAME}_source", **source),
         "cascode": device_row(f"{NAME}_cascode", "pfet_01v8_lvt", 1.5, 0.5, 1, series=2),
         "sink": device_row(f"{NAME}_sink", **sink),
