@@ -1,18 +1,17 @@
-rnet16_follower on rnet16_bias, tracking and headroom, input swept from 0.20 to 0.40 V
+rnet16_follower with its resistor half on rnet16_bias, tracking and headroom, input swept from 0.20 to 0.40 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/spice/rnet16_bias.spice
-.include build/spice/rnet16_follower.spice
+* signoff supplies the cells, schematic or extracted, so the deck includes none of its own
 .param vdd=1.2
 .param ireff=80n
-.param irefr=100n
 .param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
-xdut vdd 0 n out ireff vbp rnet16_follower
+xbias vdd 0 ireff vbp hoff hoff_n irefg rnet16_bias
+xdut vdd 0 n out vg ireff vbp rnet16_follower
+* the node's resistor half, whose Td carries the output branch's 10 nA from VG to OUT, with ML and MR on N
+xhalf vdd 0 n n n vg out hoff hoff_n rnet16_hres_half
 vsupply vdd 0 {vdd}
 vn n 0 0.3
 ireference vdd ireff {ireff}
-iresistor vdd irefr {irefr}
 itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 cload out 0 1p
@@ -20,7 +19,7 @@ cload out 0 1p
 .control
 set num_threads=1
 
-* tracking
+* tracking of the follower, which is also that of the resistor half's bias, whose X is OUT
 dc vn 0.2 0.4 0.005
 let out_minus_in_mv = 1000 * vecmax(abs(v(out) - v(n)))
 print out_minus_in_mv

@@ -1,19 +1,19 @@
-rnet16_follower on rnet16_bias, loop gain, pair gm and 1 mV step tails at inputs of 0.25, 0.30, 0.35 and 0.40 V
+rnet16_follower with its resistor half on rnet16_bias, loop gain, pair gm and 1 mV step tails at inputs of 0.25, 0.30, 0.35 and 0.40 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/spice/rnet16_bias.spice
+* signoff supplies the cells and takes the follower itself out of this file, which is read for the parts that the
+* pair copy below needs: an extracted follower has none, and in --schematic runs ngspice only warns of their second definition
 .include build/spice/rnet16_follower.spice
 .param vdd=1.2
 .param ireff=80n
-.param irefr=100n
 .param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
-xdut vdd 0 n out ireff vbp rnet16_follower
+xbias vdd 0 ireff vbp hoff hoff_n irefg rnet16_bias
+xdut vdd 0 n out vg ireff vbp rnet16_follower
+xhalf vdd 0 n n n vg out hoff hoff_n rnet16_hres_half
 vsupply vdd 0 {vdd}
 vn base 0 0.35
 vstep n base pulse(0 1m 5u 10n 10n 1 2) ac 1
 ireference vdd ireff {ireff}
-iresistor vdd irefr {irefr}
 itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 cload out 0 1p

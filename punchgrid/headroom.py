@@ -93,14 +93,31 @@ def every_stack(circuit):
             yield instance, stack
 
 
-def find_stack(circuit, side):
-    """The one stack whose end nets are the two nets of the side, in either order, as (instance, stack)."""
+def find_stacks(circuit, side):
+    """Every stack whose end nets are the two nets of the side, in either order, as [(instance, stack)]."""
     found = [(instance, stack) for instance, stack in every_stack(circuit) if set(stack.ends) == set(side)]
     if not found:
         raise HeadroomError(f"no stack of transistors joins {side[0]} and {side[1]}")
+    return found
+
+
+def find_stack(circuit, side):
+    """The one stack whose end nets are the two nets of the side, in either order, as (instance, stack)."""
+    found = find_stacks(circuit, side)
     if len(found) > 1:
         raise HeadroomError(f"{len(found)} stacks join {side[0]} and {side[1]}")
     return found[0]
+
+
+def find_diodes(circuit, side):
+    """Every stack that joins the side, each of which must have its gate on one of its ends."""
+    found = find_stacks(circuit, side)
+    for instance, stack in found:
+        gate = stack.fingers[0].gate
+        if gate not in stack.ends:
+            raise HeadroomError(f"the stack {instance} {side[0]} to {side[1]} is not diode-connected: its gate is "
+                                f"on {gate}")
+    return found
 
 
 # margins
@@ -154,12 +171,22 @@ def describe(worst, points):
             f"worst of {points} points")
 
 
-def describe_left_out(left_out):
+def fingers(stack):
+    count = len(stack.fingers)
+    return f"{count} finger{'s' if count > 1 else ''}"
+
+
+def describe_left_out(left_out, reason="triode by design"):
+    """One line for the sides left out, given as [(side, [(instance, stack)])]."""
     named = []
-    for side, instance, stack in left_out:
-        count = len(stack.fingers)
-        named.append(f"{instance} {side[0]} to {side[1]} ({count} finger{'s' if count > 1 else ''})")
-    return f"left out as triode by design: {', '.join(named)}"
+    for side, found in left_out:
+        if len(found) == 1:
+            instance, stack = found[0]
+            named.append(f"{instance} {side[0]} to {side[1]} ({fingers(stack)})")
+        else:
+            each = ", ".join(f"{instance} {fingers(stack)}" for instance, stack in found)
+            named.append(f"{side[0]} to {side[1]} ({len(found)} stacks: {each})")
+    return f"left out as {reason}: {', '.join(named)}"
 
 
 def find_off(circuit, net):
@@ -170,12 +197,13 @@ def find_off(circuit, net):
     return found
 
 
-def judge(environ, triodes, offs=()):
-    """The worst margin, the number of points, the stacks left out as [(side, instance, stack)] and the nets of
-    switched-off legs with their stack counts."""
+def judge(environ, triodes, offs=(), diodes=()):
+    """The worst margin, the number of points, the triode and diode sides left out, each as
+    [(side, [(instance, stack)])], and the nets of switched-off legs with their stack counts."""
     points, circuit, thermal = load(environ)
-    left_out = [(side, *find_stack(circuit, side)) for side in triodes]
-    skipped = {(instance, stack) for _, instance, stack in left_out}
+    left_out = [(side, find_stacks(circuit, side)) for side in triodes]
+    diode_out = [(side, find_diodes(circuit, side)) for side in diodes]
+    skipped = {pair for _, found in left_out + diode_out for pair in found}
     off_counts = []
     for net in offs:
         found = find_off(circuit, net)
@@ -183,11 +211,11 @@ def judge(environ, triodes, offs=()):
         off_counts.append((net, len(found)))
     found = margins(circuit, points, thermal, skipped)
     worst = min(found, key=lambda margin: margin.margin)
-    return worst, len(points), left_out, off_counts
+    return worst, len(points), left_out, off_counts, diode_out
 
 
-def run(environ, triodes=(), offs=()):
-    worst, points, _, _ = judge(environ, triodes, offs)
+def run(environ, triodes=(), offs=(), diodes=()):
+    worst, points, *_ = judge(environ, triodes, offs, diodes)
     return worst, points
 
 
@@ -196,16 +224,24 @@ def main(environ=None, arguments=()):
     parser.add_argument("--triode", action="append", default=[], metavar="FROM:TO",
                         help="stack between the nets FROM and TO, in either order, that runs in triode by design "
                              "and is left out of the margins; give once for each such stack")
+    parser.add_argument("--diode", action="append", default=[], metavar="FROM:TO",
+                        help="diode-connected bias stack between the nets FROM and TO, whose VDS equals its VGS, so "
+                             "that the margin rule cannot apply; it is left out and judged by the rows it sets")
     parser.add_argument("--off", action="append", default=[], metavar="NET",
                         help="drain net of a leg that the code switches off; every stack with an end on it carries "
                              "no current and is left out of the margins")
     options = parser.parse_args(arguments)
     try:
         triodes = parse_sides(options.triode, "triode stack", ordered=False)
+        diodes = parse_sides(options.diode, "diode stack", ordered=False)
+        both = [side for side in diodes if side in triodes or side[::-1] in triodes]
+        if both:
+            raise HeadroomError(f"{':'.join(both[0])} is named both as a triode and as a diode stack")
         offs = [net.lower() for net in options.off]
         if len(set(offs)) != len(offs):
             raise HeadroomError("an --off net is named twice")
-        worst, points, left_out, off_counts = judge(os.environ if environ is None else environ, triodes, offs)
+        worst, points, left_out, off_counts, diode_out = judge(os.environ if environ is None else environ,
+                                                               triodes, offs, diodes)
     except (HeadroomError, SpiceFileError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
@@ -213,6 +249,8 @@ def main(environ=None, arguments=()):
     print(describe(worst, points))
     if left_out:
         print(describe_left_out(left_out))
+    if diode_out:
+        print(describe_left_out(diode_out, "diode-connected bias stacks, VDS = VGS"))
     if off_counts:
         print("left out as switched off: " + ", ".join(f"{net} ({count} stack{'s' if count > 1 else ''})"
                                                       for net, count in off_counts))

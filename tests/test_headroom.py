@@ -313,10 +313,13 @@ def test_bad_triode_stack(tmp_path, capsys, sides, message):
     assert message in triode_failure(tmp_path, capsys, sides)
 
 
+# a side that several stacks join leaves every one of them out, and the line says how many
 def test_triode_stack_in_two_instances(tmp_path, capsys):
-    assert triode_printed(tmp_path, capsys, [], log="triode_two_probes.txt", deck="triode_two_probes.sp")
-    message = triode_failure(tmp_path, capsys, ["n:ml"], deck="triode_two_probes.sp", log="triode_two_probes.txt")
-    assert "2 stacks join n and ml" in message
+    judged = triode_printed(tmp_path, capsys, [], log="triode_two_probes.txt", deck="triode_two_probes.sp")
+    assert judged[0] == "min_margin_mv = -749.70"
+    lines = triode_printed(tmp_path, capsys, ["n:ml"], deck="triode_two_probes.sp", log="triode_two_probes.txt")
+    assert lines[0] == "min_margin_mv = -749.60"
+    assert lines[2] == "left out as triode by design: n to ml (2 stacks: xdut 3 fingers, xtwo 3 fingers)"
 
 
 def test_nothing_left_but_triode_stacks(tmp_path, capsys):
@@ -374,3 +377,72 @@ def test_cell_defined_twice(tmp_path):
     deck = (CASES / "run.sp").read_text() + (CASES / "cells.spice").read_text()
     with pytest.raises(spicefiles.SpiceFileError, match="the cell probe is defined both in the deck and in the netlist"):
         spicefiles.read_circuit(deck, (CASES / "cells.spice").read_text())
+
+
+# a transmission gate of two stacks and a diode-connected stack, in one cell
+
+def gate_run(tmp_path, capsys, arguments):
+    code = headroom.main(run_case(tmp_path, "gate.txt", netlist="gate.spice", deck="gate.sp"), arguments)
+    captured = capsys.readouterr()
+    return code, captured.out.splitlines(), captured.err
+
+
+@pytest.mark.parametrize("arguments, figure, device", [
+    ([], "-250.00", "xt_0 and 2 more in series (sky130_fd_pr__nfet_03v3_nvt, vg to out, "),
+    (["--triode", "vg:pg"], "-250.00", "xt_0 and 2 more in series "),
+    (["--diode", "vg:out"], "-149.95", "xsp (sky130_fd_pr__pfet_01v8_lvt, vg to pg, gate h) at input 0.40 V"),
+    (["--diode", "out:vg", "--triode", "pg:vg"], "100.00", "xn "),
+])
+def test_gate_and_diode_left_out(tmp_path, capsys, arguments, figure, device):
+    code, lines, _ = gate_run(tmp_path, capsys, arguments)
+    assert code == 0
+    assert lines[0] == f"min_margin_mv = {figure}"
+    assert lines[1].startswith(f"limiting device {device}")
+
+
+def test_both_gate_stacks_left_out(tmp_path, capsys):
+    # the nfet of the gate is the worst at 0.20 V and the pfet at 0.40 V, so each would show if it were kept
+    _, lines, _ = gate_run(tmp_path, capsys, ["--diode", "vg:out"])
+    assert lines[1].startswith("limiting device xsp ")
+    _, lines, _ = gate_run(tmp_path, capsys, ["--diode", "vg:out", "--triode", "vg:pg"])
+    assert lines[0] == "min_margin_mv = 100.00"
+    assert lines[2] == "left out as triode by design: vg to pg (2 stacks: xdut 1 finger, xdut 1 finger)"
+    assert lines[3] == "left out as diode-connected bias stacks, VDS = VGS: xdut vg to out (3 fingers)"
+    assert len(lines) == 4
+
+
+# the walk may start a diode stack at either end, and the gate counts on either
+def test_diode_walked_from_its_source(tmp_path, capsys):
+    environ = run_case(tmp_path, "gate.txt", netlist="gate_reversed.spice", deck="gate.sp")
+    assert headroom.main(environ, []) == 0
+    assert capsys.readouterr().out.splitlines()[1].startswith(
+        "limiting device xt_2 and 2 more in series (sky130_fd_pr__nfet_03v3_nvt, out to vg, ")
+    assert headroom.main(environ, ["--diode", "vg:out"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "min_margin_mv = -149.95"
+    assert lines[2] == "left out as diode-connected bias stacks, VDS = VGS: xdut vg to out (3 fingers)"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--diode", "vg:pg"], "the stack xdut vg to pg is not diode-connected: its gate is on hn"),
+    (["--diode", "e:vss"], "the stack xdut e to vss is not diode-connected: its gate is on a"),
+    (["--diode", "vg:nowhere"], "no stack of transistors joins vg and nowhere"),
+    (["--diode", "vg"], "diode stack vg is not two different nets written FROM:TO"),
+    (["--diode", "vg:out", "--diode", "OUT:VG"], "diode stack OUT:VG is named twice"),
+    (["--diode", "vg:out", "--triode", "out:vg"], "vg:out is named both as a triode and as a diode stack"),
+    (["--diode", "vg:out", "--triode", "vg:pg", "--triode", "vss:e"],
+     "no transistor to judge once the triode stacks are left out"),
+])
+def test_diode_refused(tmp_path, capsys, arguments, message):
+    code, lines, err = gate_run(tmp_path, capsys, arguments)
+    assert code == 1 and lines == []
+    assert err.startswith("headroom: ") and message in err
+
+
+def test_command_takes_diode_stacks(tmp_path):
+    environ = run_case(tmp_path, "gate.txt", netlist="gate.spice", deck="gate.sp")
+    result = subprocess.run([sys.executable, "-m", "punchgrid.headroom", "--diode=vg:out", "--triode", "vg:pg"],
+                            cwd=ROOT, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin", **environ},
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "min_margin_mv = 100.00"
