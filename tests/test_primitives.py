@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -22,7 +23,14 @@ ROWS = [dict(pattern="interdigitated"), dict(pattern="common_centroid"), dict(pa
 
 APART = dict(pattern="centre", fingers=1, centre_fingers=1, apart=True)
 APART_ROWS = [dict(APART), dict(APART, w=0.42, series=4, dummy_l=0.5), dict(APART, w=0.42, series=8, dummy_l=0.5),
-              dict(APART, kind="pfet_01v8_lvt", w=0.42, l=0.5, series=2), dict(APART, kind="nfet_01v8_lvt", l=1, series=3)]
+              dict(APART, kind="pfet_01v8_lvt", w=0.42, l=0.5, series=2), dict(APART, kind="nfet_01v8_lvt", l=1, series=3),
+              dict(APART, w=0.42, series=2, centre_series=10, dummy_l=0.5), dict(APART, series=3, centre_series=1)]
+# the outer devices on one gate, and rows drawn flipped, with the pads of their strips on either side
+SHARED_ROWS = [dict(APART, shared_gate=True), dict(APART, w=0.42, series=2, centre_series=10, dummy_l=0.5, shared_gate=True),
+               dict(APART, shared_gate=True, flipped=True),
+               dict(APART, w=0.42, series=2, centre_series=10, dummy_l=0.5, shared_gate=True, flipped=True,
+                    strip_pads={"SA": "bottom", "SC": "bottom", "SB": "bottom", "DA": "top", "DC": "top", "DB": "top"}),
+               dict(pattern="centre", fingers=2, centre_fingers=2, centre_series=3, shared_gate=True)]
 
 
 def pair(**options):
@@ -47,7 +55,7 @@ def overlaps(rect, box):
 
 # matched pair structure
 
-@pytest.mark.parametrize("options", ROWS + APART_ROWS)
+@pytest.mark.parametrize("options", ROWS + APART_ROWS + SHARED_ROWS)
 def test_dummies_at_both_ends(options):
     fingers = pair(**options).fingers
     assert [finger.device == "dummy" for finger in fingers] == [True] + [False] * (len(fingers) - 2) + [True]
@@ -101,7 +109,7 @@ def test_neighbours_share_a_strip(options):
         assert left.source == "S" or left.device == right.device or "dummy" in (left.device, right.device)
 
 
-@pytest.mark.parametrize("options", ROWS + APART_ROWS)
+@pytest.mark.parametrize("options", ROWS + APART_ROWS + SHARED_ROWS)
 def test_pins_on_grid_inside_cell(options):
     primitive = pair(**options)
     assert set(primitive.pins) == set(primitive.ports) - {"B"}
@@ -128,7 +136,7 @@ def test_apart_devices_share_no_strip(options):
     primitive = pair(**options)
     series = options.get("series", 1)
     legs = "".join(finger.device for finger in primitive.fingers[1:-1])
-    assert legs == "A" * series + "C" * series + "B" * series
+    assert legs == "A" * series + "C" * options.get("centre_series", series) + "B" * series
     nets = {}
     for letter, first, last in (("A", "DA", "SA"), ("C", "SC", "DC"), ("B", "SB", "DB")):
         chain = [finger for finger in primitive.fingers if finger.device == letter]
@@ -183,6 +191,79 @@ def test_apart_pads_clear_each_other(options):
             if net != other_net:
                 gap = max(other.x0 - rect.x1, rect.x0 - other.x1, other.y0 - rect.y1, rect.y0 - other.y1)
                 assert gap >= 140, (net, other_net)
+
+
+@pytest.mark.parametrize("fingers, centre_fingers, series, centre_series", [(4, 2, 1, 3), (3, 4, 2, 1), (2, 2, 1, 5)])
+def test_centre_series_keeps_the_centre(fingers, centre_fingers, series, centre_series):
+    primitive = pair(pattern="centre", fingers=fingers, centre_fingers=centre_fingers, series=series,
+                     centre_series=centre_series)
+    counts = Counter(finger.device for finger in primitive.fingers)
+    assert (counts["A"], counts["B"], counts["C"]) == (fingers * series, fingers * series, centre_fingers * centre_series)
+    last = primitive.fingers[-1].x
+    assert centroid(primitive, "C") == last / 2
+    mirrored = sorted(last - finger.x for finger in primitive.fingers if finger.device == "B")
+    assert mirrored == [finger.x for finger in primitive.fingers if finger.device == "A"]
+
+
+def test_centre_series_chains_only_the_centre():
+    primitive = pair(**APART, series=2, centre_series=3)
+    lines = [line.split()[:4] for line in primitive.spice.splitlines() if line.startswith("X")]
+    assert lines == [["XDUMMY0", "DA", "GA", "DA"], ["XA0_0", "DA", "GA", "A0_1"], ["XA0_1", "A0_1", "GA", "SA"],
+                     ["XC2_0", "SC", "GC", "C2_1"], ["XC2_1", "C2_1", "GC", "C2_2"], ["XC2_2", "C2_2", "GC", "DC"],
+                     ["XB4_0", "SB", "GB", "B4_1"], ["XB4_1", "B4_1", "GB", "DB"], ["XDUMMY1", "DB", "GB", "DB"]]
+
+
+@pytest.mark.parametrize("options", SHARED_ROWS)
+def test_shared_gate_drives_both_outer_devices(options):
+    primitive = pair(**options)
+    assert [port for port in primitive.ports if port.startswith("G")] == ["GAB", "GC"]
+    for finger in primitive.fingers:
+        assert finger.gate == ("GC" if finger.device == "C" else "GAB")
+    # one bar along the top reaches both ends of the row
+    gate_top = primitive.pins["GAB"][0].centre[1]
+    bars = [rect for rect in rects_of(primitive.tcl, "li") if rect.y0 < gate_top < rect.y1]
+    assert [(rect.x0, rect.x1) for rect in bars] == [(0, primitive.width_nm)]
+
+
+def mirrored(rect, height):
+    return Rect(rect.layer, rect.x0, height - rect.y1, rect.x1, height - rect.y0)
+
+
+@pytest.mark.parametrize("options", APART_ROWS + [dict(APART, series=2, centre_series=5, shared_gate=True)])
+def test_flipped_row_is_the_mirror_image(options):
+    normal, flipped = pair(**options), pair(**options, flipped=True)
+    assert flipped.height_nm == normal.height_nm and flipped.ports == normal.ports
+    assert [finger.top for finger in flipped.fingers] == [not finger.top for finger in normal.fingers]
+    for net, rects in normal.pins.items():
+        assert flipped.pins[net] == [mirrored(rect, normal.height_nm) for rect in rects], net
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_strip_pads_on_the_side_asked_for(side):
+    default, moved = pair(**APART, series=2), pair(**APART, series=2, strip_pads={"DA": side, "SC": side})
+    for net, device_side in (("DA", "top"), ("SC", "bottom")):
+        expected = default.pins[net] if side == device_side else [mirrored(rect, default.height_nm) for rect in default.pins[net]]
+        assert moved.pins[net] == expected
+    assert {net: moved.pins[net] for net in ("SA", "DC", "SB", "DB")} == {net: default.pins[net] for net in ("SA", "DC", "SB", "DB")}
+
+
+def test_facing_rows_share_a_bar_and_join_their_strips():
+    options = dict(APART, w=0.42, series=2, centre_series=10, dummy_l=0.5, shared_gate=True)
+    turning = {"SA": "top", "SC": "top", "SB": "top", "DA": "bottom", "DC": "bottom", "DB": "bottom"}
+    lower = pair(**options, strip_pads=turning)
+    upper = pair(**options, flipped=True, strip_pads={net: "bottom" if side == "top" else "top" for net, side in turning.items()})
+    rise = lower.pins["GAB"][0].y0 - upper.pins["GAB"][0].y0
+    assert [rect.moved(0, rise) for rect in upper.pins["GAB"]] == lower.pins["GAB"]
+    def gap(rect, near):
+        return max(rect.x0 - near.x1, near.x0 - rect.x1, rect.y0 - near.y1, near.y0 - rect.y1)
+
+    # the strips that turn overlap their partners across the bar, and no pad comes near a pad of another net
+    for net in ("SA", "SC", "SB"):
+        assert gap(upper.pins[net][0].moved(0, rise), lower.pins[net][0]) < 0
+    for net, rects in upper.pins.items():
+        for rect in rects:
+            for other, near in [(other, near) for other, nears in lower.pins.items() for near in nears if other != net]:
+                assert gap(rect.moved(0, rise), near) >= 140, (net, other)
 
 
 @pytest.mark.parametrize("kind, w, l", [("nfet_03v3_nvt", 2, 0.9), ("pfet_01v8_lvt", 0.42, 1), ("nfet_01v8_lvt", 1.5, 0.15)])
@@ -277,6 +358,13 @@ def test_source_below_rejects(value):
     (dict(APART, centre_fingers=2), "centre_fingers: 2, and apart allows only 1"),
     (dict(apart=True), "apart: .*centre pattern"), (dict(pattern="common_centroid", apart=True), "apart: .*centre pattern"),
     (dict(APART, apart=1), "apart: "),
+    (dict(centre_series=2), "centre_series: only the centre pattern"),
+    (dict(pattern="common_centroid", centre_series=1), "centre_series: only the centre pattern"),
+    (dict(APART, centre_series=0), "centre_series: "), (dict(APART, centre_series=1.5), "centre_series: "),
+    (dict(shared_gate=True), "shared_gate: only the centre pattern"), (dict(APART, shared_gate=1), "shared_gate: "),
+    (dict(APART, flipped="yes"), "flipped: "), (dict(flipped=True), "flipped: only a row cut apart"), (dict(strip_pads={"DA": "top"}), "strip_pads: only a row cut apart"),
+    (dict(APART, strip_pads={"S": "top"}), "strip_pads: "), (dict(APART, strip_pads=["DA"]), "strip_pads: "),
+    (dict(APART, strip_pads={"DA": "up"}), "strip_pads: the side of DA, 'up', is not"),
 ])
 def test_matched_pair_rejects(options, message):
     with pytest.raises(ParameterError, match="^" + message):

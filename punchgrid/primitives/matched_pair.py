@@ -104,7 +104,16 @@ def boundaries(legs, order=("S", "D")):
 
 
 def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="interdigitated", series=1,
-                 centre_fingers=None, dummy_l=None, apart=False, kit=devices.KIT):
+                 centre_fingers=None, dummy_l=None, apart=False, centre_series=None, shared_gate=False,
+                 flipped=False, strip_pads=None, kit=devices.KIT):
+    """A matched row of two devices A and B, or of three with C in the centre.
+
+    In the centre pattern the centre device may have its own count of series fingers (centre_series), and the two
+    outer devices may share one gate (shared_gate), drawn as one bar on A's side and brought out as GAB.
+    A row cut apart may be drawn flipped, as its mirror image with A's gate at the bottom, so that two rows face
+    each other across one gate bar. strip_pads, for a row cut apart, puts the pad of a strip net on the side given
+    as "top" or "bottom" instead of the side of its device's gate, so that a net that continues in the row above or
+    below has its pad facing that row."""
     devices.kit(kit)
     device, w_nm, l_nm = sizes(name, kind, w, l)
     dummy_nm = dummy_length(device, l_nm, dummy_l)
@@ -112,26 +121,53 @@ def matched_pair(name=None, kind=None, w=None, l=None, fingers=None, pattern="in
     series = devices.count(series, "series")
     if pattern == "centre":
         centre_fingers = devices.count(centre_fingers, "centre_fingers")
-    elif centre_fingers is not None:
-        raise devices.ParameterError(f"centre_fingers: only the centre pattern has a centre device (pattern is {pattern!r})")
-    if not isinstance(apart, bool):
-        raise devices.ParameterError(f"apart: {apart!r} is not True or False")
+        centre_series = series if centre_series is None else devices.count(centre_series, "centre_series")
+    else:
+        for parameter, value in (("centre_fingers", centre_fingers), ("centre_series", centre_series)):
+            if value is not None:
+                raise devices.ParameterError(f"{parameter}: only the centre pattern has a centre device (pattern is {pattern!r})")
+    for parameter, value in (("apart", apart), ("shared_gate", shared_gate), ("flipped", flipped)):
+        if not isinstance(value, bool):
+            raise devices.ParameterError(f"{parameter}: {value!r} is not True or False")
     if apart and pattern != "centre":
         raise devices.ParameterError(f"apart: only the centre pattern cuts its devices apart (pattern is {pattern!r})")
+    if flipped and not apart:
+        raise devices.ParameterError("flipped: only a row cut apart is drawn flipped")
+    if shared_gate and pattern != "centre":
+        raise devices.ParameterError(f"shared_gate: only the centre pattern has two outer devices on one side (pattern is {pattern!r})")
     if apart and (fingers, centre_fingers) != (1, 1):
         parameter, value = ("fingers", fingers) if fingers != 1 else ("centre_fingers", centre_fingers)
         raise devices.ParameterError(f"{parameter}: {value}, and apart allows only 1, because every device is then one leg on its own diffusion")
 
     legs = legs_of(pattern, fingers, centre_fingers, apart)
     letters = sorted(set(legs) - {CUT})
-    top = {"A": True, "B": pattern == "centre", "C": False}
-    gates = {letter: "G" + letter for letter in letters}
+    top = {letter: side != flipped for letter, side in (("A", True), ("B", pattern == "centre"), ("C", False))}
+    strip_pads = strip_sides(strip_pads, apart)
+    gates = {letter: "GAB" if shared_gate and letter in "AB" else "G" + letter for letter in letters}
+    counts = {letter: centre_series if letter == "C" else series for letter in letters}
+    gate_ports = list(dict.fromkeys(gates.values()))
     if apart:
-        ports = [net + letter for letter in letters for net in "DS"] + list(gates.values()) + ["B"]
-        return row(name, device, w_nm, l_nm, legs, series, top, gates, ports, dummy_nm=dummy_nm,
-                   nets=["DA", "SA", "SC", "DC", "SB", "DB"])
-    ports = ["D" + letter for letter in letters] + ["G" + letter for letter in letters] + ["S", "B"]
-    return row(name, device, w_nm, l_nm, legs, series, top, gates, ports, dummy_nm=dummy_nm)
+        ports = [net + letter for letter in letters for net in "DS"] + gate_ports + ["B"]
+        return row(name, device, w_nm, l_nm, legs, counts, top, gates, ports, dummy_nm=dummy_nm,
+                   nets=["DA", "SA", "SC", "DC", "SB", "DB"], strip_pads=strip_pads)
+    ports = ["D" + letter for letter in letters] + gate_ports + ["S", "B"]
+    return row(name, device, w_nm, l_nm, legs, counts, top, gates, ports, dummy_nm=dummy_nm)
+
+
+def strip_sides(strip_pads, apart):
+    """The side of each strip net's pad that strip_pads asks for, as True for the top."""
+    if strip_pads is None:
+        return {}
+    if not apart:
+        raise devices.ParameterError("strip_pads: only a row cut apart brings every strip out on a pad of its own")
+    nets = ("DA", "SA", "DB", "SB", "DC", "SC")
+    if not isinstance(strip_pads, dict) or not set(strip_pads) <= set(nets):
+        raise devices.ParameterError(f"strip_pads: {strip_pads!r} does not map strip nets ({', '.join(nets)}) to sides")
+    sides = {"top": True, "bottom": False}
+    for net, side in strip_pads.items():
+        if side not in sides:
+            raise devices.ParameterError(f"strip_pads: the side of {net}, {side!r}, is not 'top' or 'bottom'")
+    return {net: sides[side] for net, side in strip_pads.items()}
 
 
 def device_row(name=None, kind=None, w=None, l=None, fingers=None, series=1, diode=False, dummy_l=None, drain_left=False,
@@ -171,12 +207,15 @@ def sizes(name, kind, w, l):
 
 
 def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), template="matched_pair.spice.j2", dummy_nm=None,
-        order=("S", "D"), nets=None, source_below=False):
+        order=("S", "D"), nets=None, source_below=False, strip_pads=None):
     """One diffusion of fingers along x, with a dummy at each end and the nets brought out on bars.
 
-    A cut in the legs starts a new diffusion, and the caller then names the net of every strip in nets."""
+    series is the number of fingers in series in every leg, or a number for each letter. A cut in the legs starts a
+    new diffusion, and the caller then names the net of every strip in nets. strip_pads maps a net of one strip to
+    the side of its pad, True for the top, where that is not the side of its device's gate."""
     nets = nets or boundaries(legs, order)
     letters = sorted(set(legs) - {CUT})
+    counts = series if isinstance(series, dict) else dict.fromkeys(letters, series)
     dummy_nm = l_nm if dummy_nm is None else dummy_nm
 
     # fingers along x, dummies at both ends
@@ -188,8 +227,8 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
             chain.append(Finger(f"CUT{index}", CUT, nets[index], None, nets[index + 1], strip, False,
                                 CUT_PITCH - 2 * GATE_TO_CONTACT))
             continue
-        nodes = [nets[index]] + [f"{letter}{index}_{step}" for step in range(1, series)] + [nets[index + 1]]
-        for step in range(series):
+        nodes = [nets[index]] + [f"{letter}{index}_{step}" for step in range(1, counts[letter])] + [nets[index + 1]]
+        for step in range(counts[letter]):
             chain.append(Finger(f"{letter}{index}_{step}", letter, nodes[step], gates[letter], nodes[step + 1], strip,
                                 top[letter], l_nm))
             strip += 1
@@ -285,7 +324,7 @@ def row(name, device, w_nm, l_nm, legs, series, top, gates, ports, diodes=(), te
         if letter in diodes:
             continue
         members = strips_of[net]
-        upward = top[letter]
+        upward = (strip_pads or {}).get(net, top[letter])
         if not (stacked_up if upward else stacked_down):
             single_pad(net, members[0], upward)
             continue
