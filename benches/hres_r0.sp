@@ -1,18 +1,16 @@
-two rnet16_hres_half cells on rnet16_bias, small-signal resistance from two operating points at -1 and +1 mV
+two rnet16_follower and rnet16_hres_half pairs on rnet16_bias, small-signal resistance from two operating points at -1 and +1 mV
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/spice/rnet16_bias.spice
-.include build/spice/rnet16_hres_half.spice
 .param vdd=1.2
 .param ireff=80n
-.param irefr=100n
 .param irefg=40n
 
-xbias vdd 0 ireff vbp irefr hoff irefg rnet16_bias
-xleft vdd 0 na mla mra irefr hoff rnet16_hres_half
-xright vdd 0 nb mlb mrb irefr hoff rnet16_hres_half
+xbias vdd 0 ireff vbp hoff hoff_n irefg rnet16_bias
+xfollowerleft vdd 0 na outa vga ireff vbp rnet16_follower
+xleft vdd 0 na mla mra vga outa hoff hoff_n rnet16_hres_half
+xfollowerright vdd 0 nb outb vgb ireff vbp rnet16_follower
+xright vdd 0 nb mlb mrb vgb outb hoff hoff_n rnet16_hres_half
 vsupply vdd 0 {vdd}
 ireference vdd ireff {ireff}
-iresistor vdd irefr {irefr}
 itransconductance vdd irefg {irefg}
 vhoff hoff 0 0
 vcommon common 0 0.3
