@@ -21,12 +21,12 @@ INSTANCES = {
 }
 # primitive: (model, w, l of the active fingers, active fingers, dummies' l)
 SIZES = {
-    "pair": ("nfet_03v3_nvt", 5, 0.9, 12, 0.9),
+    "pair": ("nfet_03v3_nvt", 7, 0.9, 12, 0.9),
     "source": ("pfet_01v8_lvt", 0.84, 5, 3, 0.5),
     "cascode": ("pfet_01v8_lvt", 1.5, 0.5, 2, 0.5),
     "sink": ("nfet_01v8_lvt", 2, 2, 4, 0.5),
-    "tail": ("nfet_01v8_lvt", 2, 2, 3, 0.5),
-    "cap": ("pfet_01v8_lvt", 2, 2, 2, 0.5),
+    "tail": ("nfet_01v8_lvt", 2, 7, 1, 0.5),
+    "cap": ("pfet_01v8_lvt", 2, 2.5, 2, 0.5),
 }
 PMOS = ("cascode1", "cascode2", "source1", "source2", "cap")
 

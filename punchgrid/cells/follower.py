@@ -44,8 +44,8 @@ WELL_PAST = 300
 # metal-3 tracks of the nets without a line, in nm from the cell's bottom edge: OUT under the line IREFF, VG over the
 # cascodes, F1 over the pair, D1 and F2 over the first source; N lies at the height of its gate pad
 TRACKS = {"OUT": 1_300, "VG": 7_300, "F1": 10_000, "D1": 12_000, "F2": 12_700}
-# riser of T from a pad on the pair's source bar to the tail's drain bar
-T_X = 6_000
+# riser of T from a pad on the pair's source bar to the tail's drain pad
+T_X = 8_655
 # risers to the VSS rail from the tail's source bar and from the second sink's
 TAIL_VSS_X = 1_500
 SINK_VSS_X = 28_800
@@ -59,8 +59,8 @@ def primitives():
         "source": device_row(f"{NAME}_source", **source),
         "cascode": device_row(f"{NAME}_cascode", "pfet_01v8_lvt", 1.5, 0.5, 1, series=2),
         "sink": device_row(f"{NAME}_sink", **sink),
-        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 2, 2, 3, dummy_l=0.5, source_below=True),
-        "cap": device_row(f"{NAME}_cap", "pfet_01v8_lvt", 2, 2, 2, dummy_l=0.5, source_below=True),
+        "tail": device_row(f"{NAME}_tail", "nfet_01v8_lvt", 2, 7, 1, dummy_l=0.5, source_below=True),
+        "cap": device_row(f"{NAME}_cap", "pfet_01v8_lvt", 2, 2.5, 2, dummy_l=0.5, source_below=True),
         "ground": tap_strip(f"{NAME}_ground", "substrate", PITCH / 1000),
         "supply": tap_strip(f"{NAME}_supply", "well", PITCH / 1000),
     }
@@ -110,7 +110,7 @@ def follower():
     # source's row with the VDD rail
     cell.add(Rect("nwell", cascodes[0].x + WELL_INSIDE, cascodes[0].y + WELL_BELOW, WELL_RIGHT,
                   sources[0].y + 2 * WELL_BELOW),
-             Rect("nwell", sources[0].x, sources[0].y + WELL_BELOW, sources[0].box[2] + WELL_PAST, top),
+             Rect("nwell", sources[0].x, sources[0].y + WELL_BELOW, max(sources[0].box[2], cap.box[2]) + WELL_PAST, top),
              Rect("nwell", 0, sources[1].y + WELL_BELOW, PITCH, top))
 
     router = Router(cell)
