@@ -53,7 +53,7 @@ set d1_v = $&d1_v
 set t_v = $&t_v
 
 * tail current, the sink on D1 and the source and cascode on F1
-let id_tail = @m.xdut.xt.xa0_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xt.xa1_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xt.xa2_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let id_tail = @m.xdut.xt.xa0_0.msky130_fd_pr__nfet_01v8_lvt[id]
 let id_sink = @m.xdut.xk1.xa0_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xk1.xa1_0.msky130_fd_pr__nfet_01v8_lvt[id]
 let id_source = abs(@m.xdut.xs1.xa0_0.msky130_fd_pr__pfet_01v8_lvt[id])
 let id_fold = abs(@m.xdut.xc1.xa0_0.msky130_fd_pr__pfet_01v8_lvt[id])

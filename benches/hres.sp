@@ -27,12 +27,13 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 
-* normal, then switched off with HOFF at the supply
-dc vacross -50m 50m 1m
+* normal, then switched off with HOFF at the supply; 2 mV steps, because every point of these sweeps takes
+* gmin stepping and the mismatch row runs the deck 30 times
+dc vacross -50m 50m 2m
 wrdata hres.txt v(na) v(nb) i(vmid)
 let high = v(vdd)[0]
 alter vhoff dc = $&high
-dc vacross -50m 50m 1m
+dc vacross -50m 50m 2m
 wrdata hres.txt v(na) v(nb) i(vmid)
 .endc
 .end
