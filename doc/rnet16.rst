@@ -3,7 +3,7 @@ rnet16
 
 rnet16 is a one-dimensional resistive smoothing network of 16 nodes on sky130A, supplied from 1.2 V. Every node drives its input S onto the node net N through a transconductance stage of conductance G, joins its two neighbours through transistor resistors R, and buffers N to its output through a unity-gain follower. Each output is a local average of the inputs over a characteristic length of L = 1/sqrt(R·G) nodes (*Design and Test of an Optically Configurable Resistive Network*, section 1.2.2). A 4-bit code per node, held in a contact-programmed ROM, switches the legs of the node's bias mirrors and so sets G node by node.
 
-This release contains the follower rnet16_follower, the horizontal-resistor half rnet16_hres_half, the bias cell rnet16_bias, which holds the bias of both, and the node ROM rnet16_rom with its two test arrays. The input stage, the bias mirrors, the node and the network are not built yet.
+This release contains the follower rnet16_follower, the horizontal-resistor half rnet16_hres_half, whose pass gates the follower biases through the diode-connected Td in its output branch, the bias cell rnet16_bias, and the node ROM rnet16_rom with its two test arrays. The input stage, the bias mirrors, the node and the network are not built yet.
 
 Pins
 ----
@@ -24,15 +24,12 @@ Pins
    * - OUT0 to OUT15
      - output
      - buffered node voltages, each loaded by 1 pF in the testbenches
-   * - IREFR
-     - input
-     - reference current of the horizontal resistors, 100 nA, copied 1:1 into every node
    * - IREFG
      - input
      - reference current of the transconductance stages, 40 nA, divided 32:1 into a unit of 1.25 nA in every node
    * - IREFF
      - input
-     - reference current of the followers, 80 nA, which sets the follower bias of every node
+     - reference current of the followers, 80 nA, which sets the follower bias of every node and, through each follower's output branch, the horizontal resistors
    * - PRE_N
      - input
      - ROM precharge, active low
@@ -63,12 +60,12 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - hres.r_dev_pct
      - at most 10 %
      - V/I of one horizontal resistor with its own bias circuits against its small-signal value at 0 V, for abs(V) up to 50 mV and both signs
-     - met, 6.56 % worst at sf_cold
+     - met, 6.52 % worst at sf_cold
    * - hres_linearity_incremental (stretch)
      - hres.r_inc_dev_pct
      - at most 10 %
      - the same with the incremental dV/dI
-     - missed, 22.28 % at sf_cold
+     - missed, 22.17 % at sf_cold
    * - averaging_range
      - range.l_ratio
      - at least 4
@@ -93,7 +90,7 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - rnet16_node.area_um2
      - at most 900 µm²
      - bounding box of the node cell
-     - open, because rnet16_node has no layout yet. The follower, the resistor half and the ROM take 893.32 µm² of it.
+     - open, because rnet16_node has no layout yet. The follower, the resistor half and the ROM take 671.70 µm² of it.
    * - node_area_stretch (stretch)
      - rnet16_node.area_um2
      - at most 500 µm²
@@ -113,72 +110,87 @@ Every row must hold on the extracted netlist at every corner, and the row follow
      - headroom_follower.out_minus_in_mv
      - at most 5 mV
      - worst abs(OUT − N) of the follower for N from 0.20 to 0.40 V, 1 pF on OUT
-     - met, 1.029 mV worst at fs_hot
+     - met, 0.722 mV worst at ss_cold
    * - follower_margin
      - headroom_follower.min_margin_mv
      - at least 0 mV
-     - smallest VDS margin of any device of the follower and the bias cell over the same sweep
-     - met, 21.49 mV worst at ss_cold
+     - smallest VDS margin of any device of the follower and the bias cell over the same sweep, with the resistor half in place
+     - met, 19.05 mV worst at fs_hot
    * - follower_margin_ff_low_supply
      - headroom_follower.min_margin_mv
      - at least 0 mV
      - the same margin at ff, 85 °C and 1.14 V (the ff_hot corner with vdd = 1.14)
-     - met, 39.91 mV
+     - met, 56.58 mV
    * - follower_offset_budget
      - offset_follower.offset_mv
      - sigma at most 3.3 mV
      - OUT − N of the follower on the bias cell at N = 0.30 V, 30 mismatch samples at tt
-     - met, sigma 2.36 mV
+     - met, sigma 3.07 mV
    * - follower_offset (stretch)
      - offset_follower.offset_mv
      - sigma at most 2.5 mV
      - the same
-     - met, sigma 2.36 mV, while the hand estimate of section Offset gives 2.54 mV
+     - missed, sigma 3.07 mV, and 2.75 mV by the hand estimate of section Offset
    * - follower_area
      - rnet16_follower.area_um2
      - at most 300 µm²
      - bounding box of the follower cell
-     - missed, 562.01 µm² (section Layout)
+     - missed, 466.32 µm² (section Layout)
    * - follower_fold
      - fold_follower.fold_min_pct
      - at least 25 %
      - least current in the F1 and F2 cascodes over its nominal 10 nA, N from 0.20 to 0.40 V
-     - met, 86.54 % worst at sf_cold
+     - met, 95.90 % worst at ss_cold
    * - follower_fold_mismatch
      - fold_follower.fold_min_pct
      - at least 25 % in every sample
      - the same in 30 mismatch samples at tt and at sf_cold
-     - met, 52.07 % worst (sf_cold, sample 21)
+     - met, 85.92 % worst (sf_cold, sample 30)
    * - follower_overshoot
      - step_follower.overshoot_pct
      - at most 10 %
      - overshoot of OUT for a 50 mV step on N from 0.20, 0.30 and 0.35 V, 1 pF on OUT
-     - met, 3.39 % worst at sf_cold
+     - met, 0.04 % worst at ss_cold
    * - hres_r0
      - hres.r0_mohm
      - 1 to 4 MΩ
      - small-signal resistance of two halves at V = 0, which sets the averaging range with the input stage's G
-     - met, 1.87 to 2.35 MΩ
+     - met, 1.77 to 2.39 MΩ
    * - hres_off_share
      - hres.hoff_share_pct
      - at most 1 %
      - resistor current at ±50 mV with HOFF asserted over the current without it
      - met, 0.02 % worst at ff_hot
+   * - follower_tail_overshoot
+     - loop_follower.tail_overshoot_pct
+     - at most 20 %
+     - overshoot of D1 after a 1 mV step on N with OUT held at 0.30 V, which leaves only the tail loop closed
+     - missed, 27.40 % worst at ss_cold (section Tail loop)
+   * - hoff_disturbance, hoff_settle (stretch, no limit)
+     - hoff_follower.hoff_disturbance_mv, hoff_settle_us
+     - none
+     - largest departure of OUT after HOFF is released, and the time until OUT is back within 0.1 mV
+     - 8.21 to 10.99 mV, 5.84 to 7.42 µs
+   * - hres_linearity_mismatch (stretch)
+     - hres.r_dev_pct
+     - at most 10 % in every sample
+     - the V/I deviation of hres_linearity in 30 mismatch samples at tt
+     - missed, 15.66 % in sample 29, mean 7.73 %
    * - hres_amp_tracking
-     - headroom_hres.amp_tracking_mv
+     - headroom_follower.out_minus_in_mv
      - at most 5 mV
-     - worst abs(X − N) of the resistor's bias amplifier, N from 0.20 to 0.40 V
-     - met, 3.74 mV worst at sf_cold
+     - worst abs(X − N), where X, the source of Td, is now OUT of the follower
+     - met, 0.722 mV worst at ss_cold
    * - hres_amp_margin
-     - headroom_hres.min_margin_mv
+     - headroom_follower.min_margin_mv
      - at least 0 mV
-     - smallest VDS margin of the bias amplifier and the bias cell over the same sweep, the pass devices and Td aside
-     - met, 13.91 mV worst at fs_hot
+     - smallest VDS margin of the follower with Td in its output branch and of the bias cell, the pass devices, the transmission gate and Td aside
+     - met, 19.05 mV worst at fs_hot
    * - hres_half_area
      - rnet16_hres_half.area_um2
      - at most 120 µm²
      - bounding box of the resistor half
-     - missed, 266.56 µm² (section Resistor half)
+     - missed, 140.63 µm² (section Resistor half)
    * - rom_current
      - rom_pattern.rom_current_na
      - at most 35 nA
@@ -235,9 +247,7 @@ The kit's sf corner has the fast NMOS and the slow PMOS. The specified ranges ar
 Bias cell rnet16_bias
 ---------------------
 
-rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. This release holds the lines of the follower, the resistor half and the input stage.
-
-IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Five strings of two such units in series, on the same gate, sink 25 nA from a PMOS diode of pfet_01v8_lvt 0.84/20 µm (four fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries 25 nA, and its tail is three units, 30 nA. The sink is drawn as strings of two units, because its mismatch against the IREFF diode set most of the spread of the follower's fold current (section Offset). IREFR enters a diode of nfet_01v8_lvt 1/2 µm, the device of the resistor half's tail, so each half's tail carries 100 nA. A switch of nfet_01v8_lvt 0.42/0.5 µm pulls the IREFR line to VSS when HOFF is high, and the reference current then flows into that switch. IREFG enters a diode of nfet_01v8_lvt with the gate length of the input stage's unit legs (1.2 µm), drawn as eight fingers of 1.68/1.2 µm, whose gate and drain is the line IREFG. Its width is that of 32 units, but its 1.68 µm fingers give a unit leg of 0.42/1.2 µm 1.67 nA at tt instead of 1.25 nA, because the narrow legs have the lower threshold (a schematic operating point of one leg on this diode, run outside the repository). The diode is to be redrawn from 0.42 µm fingers with the input stage's layout. The cell's devices are drawn at the size their function needs. A mismatch between a node's legs and these diodes changes the node's currents by a few percent, but it is common to both sides of each pair and so never enters an offset.
+rnet16_bias sits once at the left end of the row and holds every diode of the block's bias, so that a node holds only output legs on the global gate lines. IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and drain is the line IREFF, so every unit on that line carries 10 nA. Six strings of two such units in series sink 30 nA from a PMOS diode of pfet_01v8_lvt 0.84/15 µm (three fingers of 0.84/5 µm in series), whose gate and drain is the line VBP. The follower's current sources are the same device as that diode, so each carries about 30 nA. An inverter (pfet_01v8_lvt 0.42/1 µm, nfet_01v8_lvt 0.42/0.5 µm) makes HOFF_N from HOFF for the transmission gates of every resistor half. IREFG enters a diode of eight fingers of nfet_01v8_lvt 1.68/1.2 µm, the gate line of the input stage's unit legs. The IREFR diode and its switch of the previous release are removed, because the resistor is now biased by the follower.
 
 .. list-table::
    :header-rows: 1
@@ -248,24 +258,24 @@ IREFF enters a diode of eight units of nfet_01v8_lvt 2/2 µm, whose gate and dra
      - Function
    * - VDD, VSS
      - supply
-     - 1.2 V and ground, on metal-1 rails at the cell's edges at the heights of the follower's and the resistor half's rails
+     - 1.2 V and ground, on metal-1 rails at the heights of the follower's rails, and a second ground rail at the height of the resistor half's
    * - IREFF
      - input
-     - 80 nA into the diode, at 0.330 V at tt, and the line to the followers' tails
+     - 80 nA into the diode, at 0.330 V at tt, and the line to the followers' sinks
    * - VBP
      - output
-     - gate line of the followers' current sources and cascodes, at 0.601 V below VDD at tt
-   * - IREFR
-     - input
-     - 100 nA into the diode, at 0.451 V at tt, and the line to the resistor halves' tails
+     - gate line of the followers' current sources and cascodes, 0.589 V below VDD at tt
    * - HOFF
      - input
-     - resistor off, active high, which grounds the IREFR line
+     - resistor off, active high
+   * - HOFF_N
+     - output
+     - complement of HOFF, to the n device of every transmission gate
    * - IREFG
      - input
      - 40 nA into the diode, and the gate line of the input stage's legs, 1.0 µm above the resistor half's ground rail
 
-The voltages are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). Its bounding box is 822.73 µm² in the sign-off run, about 25.7 µm wide and 32 µm tall, and it passes DRC, LVS and extraction in the sign-off run. Its lower part lies at the follower's heights, its middle part at the resistor half's and its top part holds the IREFG diode above the resistor half's ground rail, because the node stacks the resistor half on top of the follower and the input stage on top of the resistor half.
+The voltages are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). The cell is 30.21 µm wide and 24.36 µm tall, 743.38 µm² in the sign-off run, and it passes DRC, LVS and extraction there. Its lower part holds the IREFF diode, the sink strings and the VBP diode under one n-well band at the height of the follower's second source row, its middle part the inverter at the resistor half's heights, and its top part the IREFG diode. The inverter stands 19 µm from the right edge, clear of the resistor half's thick-oxide rows that abut there.
 
 Follower rnet16_follower
 ------------------------
@@ -273,11 +283,11 @@ Follower rnet16_follower
 Circuit
 ~~~~~~~
 
-The follower is a folded-cascode amplifier with a native NMOS input pair in unity-gain connection from N to OUT. The pair's tail T is a leg on the IREFF line, and its drains F1 and F2 are the fold nodes. Each fold node is held by a PMOS current source on the VBP line, and a PMOS cascode carries the difference current down to the NMOS mirror. The mirror's diode side is D1 and its output is OUT, which is also the gate of the feedback pair device. The cascodes share the gate line VBP with the sources, so each fold node sits one cascode VSG above VBP, and the VSD of a source is its own VSG less that of its cascode. The circuit is that of the first release, with the diodes and the reference mirror in rnet16_bias. Each source carries 25 nA against 15 nA in each pair device, so each side folds 10 nA, and each mirror device is two rows of 0.84/8 µm in series (section Offset).
+The follower is a folded-cascode amplifier with a native NMOS input pair in unity-gain connection from N to OUT. The pair's drains F1 and F2 are the fold nodes, each held by a PMOS current source on the VBP line, and a PMOS cascode on the same line carries each fold current down. The left cascode drains into D1 and the right one into VG. Both fold branches end in sinks on the IREFF line, the left one at D1 and the right one at OUT, and D1 drives the gate of the tail. The tail therefore carries the two source currents less the two sink currents, and each fold equals its sink current whatever the mismatch of the sources and the pair. In the node the resistor half's Td, diode-connected, runs from VG to OUT, so the right branch's 10 nA flows through Td and sets VG = OUT + VGS(Td), which biases the pass gates (section Resistor half). OUT is the gate of the feedback pair device. A PMOS capacitor on D1 damps the tail loop (section Tail loop).
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 18 14 12 12 18
+   :widths: 24 18 14 10 10 24
 
    * - Device
      - Model
@@ -285,38 +295,44 @@ The follower is a folded-cascode amplifier with a native NMOS input pair in unit
      - Fingers
      - In series
      - Current at tt (nA)
-   * - input pair, N side
+   * - input pair, each side
      - nfet_03v3_nvt
-     - 10/0.9
+     - 7/0.9
      - 6
      - 1
-     - 15.59
+     - 21.66
    * - current sources, each
      - pfet_01v8_lvt
      - 0.84/5
      - 1
-     - 4
-     - 26.76
+     - 3
+     - 32.17
    * - cascodes, each
      - pfet_01v8_lvt
-     - 0.75/0.5
+     - 1.5/0.5
      - 1
      - 2
-     - 11.16 on F1
-   * - mirror, D1 and OUT side
-     - nfet_01v8_lvt
-     - 0.84/8
-     - 1
-     - 2
-     - 11.16 on D1
-   * - tail
+     - 10.51
+   * - sinks, each
      - nfet_01v8_lvt
      - 2/2
-     - 3
+     - 2
+     - 2
+     - 10.51
+   * - tail
+     - nfet_01v8_lvt
+     - 2/7
      - 1
-     - about 31.2, twice a pair side
+     - 1
+     - 43.48
+   * - capacitor on D1
+     - pfet_01v8_lvt
+     - 2/2.5
+     - 2
+     - 1
+     - none, source and drain on VDD
 
-The currents are those of a schematic operating point at tt with N = 0.30 V (``signoff sim signoff/studies.toml gm_follower --schematic --corner tt``). Every row of devices has a dummy at each end. The dummies of the long-channel rows (sources, mirror and tail) are 0.5 µm long, because they only complete the edges of their row.
+The currents are those of ``signoff sim signoff/studies.toml gm_follower --schematic --corner tt`` at N = 0.30 V, where D1 sits at 0.416 V and T at 0.454 V. Every row of devices has a dummy at each end, 0.5 µm long in the long-channel rows. The sources carry about 30 nA so that the pair keeps about 20 nA a side with 10 nA in Td, the current that the resistor's linearity needs. Sources of 0.84/20 µm, four fingers in series, left the F2 cascode at fs_hot and N = 0.40 V at −8.95 mV of margin in a schematic run, because VDD − VG must hold both the source and the cascode and VG is 0.27 V above OUT there. Three fingers in series give the cascode 19 mV.
 
 Cell pins
 ~~~~~~~~~
@@ -339,145 +355,114 @@ Cell pins
      - node voltage, 0.20 to 0.40 V
    * - OUT
      - output
-     - follows N, loaded by 1 pF in the benches
+     - follows N, loaded by 1 pF in the benches, and the source of Td in the resistor half
+   * - VG
+     - output
+     - drain of the output cascode, the drain and gate of Td in the resistor half
    * - IREFF
      - input
-     - tail gate line from rnet16_bias
+     - sink gate line from rnet16_bias
    * - VBP
      - input
      - source and cascode gate line from rnet16_bias
 
+D1, F1 and T carry labels on metal, so that the benches probe them in the extracted netlist.
+
 Figures
 ~~~~~~~
 
-Every figure below is from the sign-off run on the extracted netlists, with one rnet16_bias feeding one rnet16_follower, 80 nA into IREFF and 100 nA into IREFR. The limiting device is the one that the headroom bench's post script names in the post.log of each corner. The supply current is the current of the supply source, which feeds both references, the bias cell's VBP branch and the follower, and the table gives its largest value over the input sweep, over which it changes by at most 0.02 nA.
+Every figure below is from the sign-off run on the extracted netlists, with one rnet16_bias feeding one rnet16_follower and its rnet16_hres_half, whose ML and MR are tied to N, 80 nA into IREFF and 40 nA into IREFG. The headroom bench leaves the pass devices and the transmission gate out of the margins, because they run in triode by design, and the conducting device of the bias cell's inverter, and it names Td as a diode (``--diode vg:out``). Td's VDS equals its VGS, so the rule of overdrive plus 50 mV can't apply to it, and the resistor rows judge it. The supply current is that of the bench's supply source, which feeds the two references, the VBP branch and the follower. It changes by at most 0.03 nA over the sweep. At ff_hot with the supply at 1.14 V the least margin is 56.58 mV (row follower_margin_ff_low_supply).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 11 47 18
+   :widths: 11 11 10 40 11 17
 
    * - Corner
      - OUT − N worst (mV)
      - Margin (mV)
-     - Limiting device
+     - Limiting device at N = 0.40 V
      - Supply current (nA)
-   * - tt
-     - 0.830
-     - 33.07
-     - current source on F1 (4 in series, VDD to F1) at N = 0.20 V, VSD 273.9 mV, 190.8 mV above threshold, needs 240.8 mV
-     - 260.54
-   * - ss_cold
-     - 0.921
-     - 21.49
-     - current source on F1 at N = 0.20 V, VSD 216.7 mV, needs 195.2 mV
-     - 253.44
-   * - ff_hot
-     - 0.747
-     - 40.41
-     - current source on F1 at N = 0.20 V, VSD 323.2 mV, needs 282.8 mV
-     - 265.85
-   * - sf_cold
-     - 0.713
-     - 29.55
-     - current source on F1 at N = 0.20 V, VSD 211.8 mV, needs 182.2 mV
-     - 254.10
-   * - fs_hot
-     - 1.029
-     - 27.80
-     - current source on F1 at N = 0.20 V, VSD 328.9 mV, needs 301.1 mV
-     - 264.00
-   * - ff_hot at 1.14 V
-     - 0.783
-     - 39.91
-     - current source on F1 at N = 0.20 V, VSD 321.0 mV, needs 281.1 mV
-     - 264.67
-
-**Supply current.** At tt the sources carry 26.76 nA each, so the follower itself draws 53.5 nA, and the supply source's 260.54 nA leave about 27 nA for the VBP branch beside the two references. In the block the bias cell serves 16 followers, so a node's share of the follower current is 53.5 + (80 + 27)/16 = 60.2 nA at tt, which meets the follower's 60 nA of the node current in *rnet16 architecture* (section Budgets) only to the first digit. The larger fold of this release costs the 10 nA.
-
-**Fold current.** The fold current of a side is its source current less its pair current, which is the current of its cascode. Its nominal value follows from the bias cell's ratios: a source copies the VBP diode's 25 nA, and the tail's three units carry 30 nA, so each side folds 25 − 30/2 = 10 nA. At tt with N = 0.30 V the schematic operating point gives a source 26.76 nA and a pair side 15.59 nA, and 26.76 − 15.59 = 11.17 nA against 11.16 nA in the F1 cascode. The fold bench fold_follower reports the least cascode current over both sides and 11 inputs as a share of 10 nA. With mismatch it fell to 52.07 % in one of the 30 samples at sf_cold (sample 21), and to 47.71 % in 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 3 --out build/signoff/fold300b``, sigma 13.9 %).
-
-The previous release folded 5 nA from a sink of two plain units. On a new draw of its 30 samples, after the IREFR diode had been added to the bias cell, it fell to 5.86 % at sf_cold, and 300 samples at sf_cold (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 -j 4 --out build/signoff/fold300`` on that release) put 26 of them below 25 %, one at 0 %. A scratch schematic study with mismatch in one group of devices at a time, whose scripts were not kept, put the largest part of that spread in the bias cell's sink and IREFF diode, then in the tail and the VBP diode, and the least in the sources. The sink is now five strings of two units, and the fold is twice as large.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 16 30 14 14
-
-   * - Corner
      - Fold least (%)
-     - Where
-     - Overshoot (%)
-     - Settling (µs)
    * - tt
-     - 106.66
-     - F2 side at N = 0.40 V, 10.67 nA
-     - 0.27
-     - 6.23
+     - 0.599
+     - 58.36
+     - current source on F2, VSD 287.6 mV, needs 229.2 mV
+     - 216.83
+     - 101.34
    * - ss_cold
-     - 91.35
-     - F2 side at N = 0.40 V
-     - 2.74
-     - 7.35
+     - 0.721
+     - 46.69
+     - current source on F2, VSD 232.7 mV, needs 186.0 mV
+     - 208.29
+     - 95.90
    * - ff_hot
-     - 118.66
-     - F1 side at N = 0.40 V
-     - 0
-     - 7.59
+     - 0.478
+     - 64.58
+     - current source on F2, VSD 333.7 mV, needs 269.1 mV
+     - 223.24
+     - 105.62
    * - sf_cold
-     - 86.54
-     - F2 side at N = 0.40 V
-     - 3.39
-     - 7.61
+     - 0.669
+     - 56.67
+     - current source on F2, VSD 230.2 mV, needs 173.5 mV
+     - 209.06
+     - 97.83
    * - fs_hot
-     - 118.22
-     - F2 side at N = 0.40 V
-     - 0
-     - 7.87
+     - 0.634
+     - 19.05
+     - cascode on F2, VG to F2, VSD 142.5 mV, needs 123.5 mV
+     - 221.04
+     - 103.94
 
-**Step response.** The step bench step_follower applies a 50 mV step on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT and reports the worst overshoot over its final value and the worst time from the step until OUT stays within 1 mV of its final value. A single pole of the 1 pF load over the gm of one pair side, 0.532 µS at 0.30 V in the gm study above, gives 1 pF/0.532 µS = 1.88 µs. A straight-line fit of ln(final − OUT) between 5 and 0.5 mV from the final value of the step from 0.30 V gives 1.40 µs on the schematic (``signoff sim signoff/rnet16.toml step_follower --corner tt --schematic --samples 0 --out build/signoff/step_tt``) and 0.82 µs on the extracted netlists (the same command without ``--schematic``, ``--out build/signoff/step_tt_ext``). The fits were made outside the repository on step.txt of each run. The single pole is the figure that is off. Its gm at the step's operating point is close to right, but the follower has a second pole on the mirror side of the fold, at D1, which makes the closed loop settle faster than the loop's unity-gain frequency. The 1.40 µs is no pole either, because the tail of the 50 mV step still holds two closed-loop modes.
+**Supply current.** At tt the two sources carry 32.17 nA each, so the follower itself draws 64.3 nA, and with the bias cell's share over 16 nodes ((80 + 30)/16 nA) a node's follower costs about 71 nA. The previous release drew 53.5 nA in its follower and 193.09 to 200.80 nA in the resistor half's amplifier at tt, about 254 nA together with its bias share, and 221 to 285 nA over the corners.
 
-The study bench poles_follower (benches/poles_follower.sp) holds the follower at N = 0.25, 0.30, 0.35 and 0.40 V. At each level it takes the gm of the N side from a copy of the pair held at the operating point and swept by ±0.5 mV on its gate, reads the loop gain as A = H/(1 − H) from the closed-loop gain H of an ac run, and applies a 1 mV step to N. The gm over ω·|A| at 10 kHz gives the capacitance on OUT. The closed-loop poles are a matrix-pencil fit of three exponentials to the deck's 1 mV step from 0.3 to 20 µs after the step (poles.txt in the run folder), made outside the repository. The runs were ``signoff sim signoff/studies.toml poles_follower --corner tt --schematic --samples 0 --out build/signoff/poles_sch`` and the same command without ``--schematic`` (``--out build/signoff/poles_ext``).
+**Fold current.** The fold of each side is its cascode current, and in this circuit it equals the sink's current by construction. Over 30 mismatch samples at sf_cold the least fold was 85.92 % of 10 nA (sample 30), against 52.07 % for the previous follower. fold_follower with 300 samples at sf_cold gave 79.73 % on the schematic of the follower with a 5/0.9 µm pair (``signoff sim signoff/rnet16.toml fold_follower --corner sf_cold --samples 300 --schematic``).
+
+**Step response.** step_follower applies 50 mV steps on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT. OUT overshoots by at most 0.04 % (ss_cold). The study poles_follower runs on the new circuit and gave an output-loop phase margin of 79 to 82 degrees on the schematic of the follower with the 5/0.9 µm pair. The pole study of the previous release, with its NMOS mirror, is not repeated here.
+
+Tail loop
+~~~~~~~~~
+
+The loop from D1 through the tail, the pair and F1 back through the left cascode to D1 has its dominant pole at D1, where the tail's transconductance over the capacitance of D1 sets the unity-gain frequency, and further poles at F1 and at the pair's source T. loop_follower holds OUT at 0.30 V with a voltage source, which opens the output loop, steps N by 1 mV and reports the overshoot of D1 beyond its final value as a share of its net change. A 50 mV step that OUT follows was tried first, and there D1 moves by 0.53 mV net under a transient of about 20 mV, so no percentage of it means anything. The study loop_ac_follower (schematic only) rebuilds the follower from its parts with the loop broken at the tail's gate and a replica of the tail's gate load on D1, and gives the phase margin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 42 29 29
 
-   * - At N = 0.35 V, tt
-     - Schematic
-     - Extracted
-   * - gm of one pair side (nS)
-     - 540.6
-     - 540.6
-   * - Capacitance on OUT (pF)
-     - 1.16
-     - 1.19
-   * - Unity-gain frequency of the loop (kHz)
-     - 71.9
-     - 69.6
-   * - 1/ω_u (µs)
-     - 2.21
-     - 2.29
-   * - Phase margin (degrees)
-     - 80.9
-     - 77.5
-   * - Closed-loop poles (Mrad/s)
-     - −0.638 and −1.430
-     - −0.840 ± 0.210j
-   * - Slowest decay of the closed loop (µs)
-     - 1.57
-     - 1.19
-   * - Tail of the 1 mV step, 10 % to 1 % (µs)
-     - 1.58
-     - 1.23
+   * - At tt, schematic, pair 5/0.9 µm, tail 2/2 µm × 3
+     - Phase margin (degrees)
+     - Overshoot of D1 (%)
+   * - no capacitor on D1
+     - 41.9 at 1.38 MHz
+     - 35.71
+   * - capacitor 2/2 µm × 2
+     - 66.9 at 518 kHz
+     - 1.17
 
-The gm at the step's operating point explains little. One pair side gives 540.6 nS at 0.35 V against 532.45 nS at 0.30 V, which is the gm study's value, so the single pole moves from 1.88 to 1.85 µs. The capacitance on OUT is 1.16 pF on the schematic and 1.19 pF extracted rather than 1 pF, so the loop's unity-gain frequency ω_u corresponds to 2.21 and 2.29 µs.
+The two methods rank the designs alike. For a loop of two poles a phase margin of 45 degrees goes with an overshoot of about 23 %, close to the row's 20 %.
 
-For a loop with a second pole p2 the closed-loop poles are the roots of s² + p2·s + p2·ω_u = 0, so their sum is p2 and their product over their sum is ω_u. The fitted poles give ω_u = 0.441 Mrad/s on the schematic and 0.446 Mrad/s extracted, within 3 % of the unity-gain frequencies of the ac run (0.452 and 0.438 Mrad/s), and p2 = 2.07 and 1.68 Mrad/s, which is 4.7 and 3.8 times ω_u. On the schematic p2 lies above 4·ω_u, so the roots are real, and the slower one decays with 1.57 µs against the 2.21 µs of ω_u. Extracted, p2 lies below 4·ω_u, so the roots are complex and the response decays at p2/2, with 1.19 µs against 2.29 µs. The fold current sets the gm at D1, so by this reasoning the previous release, with half the fold current, had a lower p2. It was not simulated again for this study.
+On the extracted netlist the overshoot is larger, because the fold node F1 and T carry the wiring and the larger pair. An ideal capacitor added to D1 in a copy of the deck (not kept) on the extracted follower of attempt 1 below brought tt from 28.0 % to 23.6, 19.9, 14.3, 7.1 and 1.6 % for 20, 40, 80, 160 and 300 fF, and 20 fF on F1 or on T raised it to 33.8 and 31.1 %. A smaller tail (0.42/2 to 0.42/4 µm) made it worse on the schematic, because the tail's own gate is much of D1's capacitance, and a long tail of 2/7 µm helped.
 
-The deck adds 20 fF to one inner net at a time and repeats the 1 mV step at 0.35 V (probes.txt in the run folder). With the capacitor on D1, F1, F2 and T in turn, the fitted slow pole on the schematic moves from 0.638 to 0.712, 0.676, 0.656 and 0.641 Mrad/s, because a lower p2 brings the two real roots together. Extracted, the sum of the complex pair, which is p2, falls from 1.68 to 1.52, 1.59, 1.68 and 1.67 Mrad/s. The second pole is therefore set on the mirror side of the fold, mostly at the mirror diode D1 and in part at the fold node F1. The deck's tail figures for these runs (tail_us_35_d1 and the like) come from two points of the response and do not separate the modes of a complex pair.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
 
-The 50 mV step reaches the same poles. A fit of three exponentials to its tail from 5 mV on, outside the repository on step.txt of the schematic run, gives the slow pole at 0.638 Mrad/s with a faster mode near 1.5 Mrad/s of the same sign, and a straight line through their sum is steeper than the slow pole alone. A line through 2 to 0.2 mV gives 1.47 µs. Extracted, the complex poles make OUT overshoot its final value by 0.15 % in the step from 0.30 V and by 0.27 % in the step from 0.35 V, so ln(final − OUT) is not a straight line and the 0.82 µs of the line fit has no meaning as a time constant. The fit of three exponentials to the extracted tail gives −0.834 ± 0.187j Mrad/s. At sf_cold and ss_cold the same deck on the extracted netlists (``--corner sf_cold``, ``--corner ss_cold``) gives closed-loop poles at −0.821 ± 0.460j and −0.823 ± 0.437j Mrad/s at 0.35 V, with a phase margin of 75.1 and 75.2 degrees, which goes with the larger overshoot at the cold corners.
+   * - Attempt
+     - Layout
+     - Overshoot of D1, extracted (%)
+     - Worst corner
+   * - 1
+     - pair 7/0.9 µm, tail 2/2 µm × 3, capacitor 2/2 µm × 2
+     - 27.19 to 38.02
+     - ss_cold
+   * - 2
+     - the same with the tail 2/7 µm and the capacitor 2/2.5 µm × 2, the longest that fits beside the first source's pads
+     - 17.08 to 27.40
+     - ss_cold
 
-ngspice's pole-zero analysis was tried in an early form of the deck and returned several hundred poles, many of them near the origin and some with a positive real part, so its result is not used. An open loop broken at the feedback gate was not run, because that gate lies inside the follower cell. A = H/(1 − H) also holds the capacitive path from N to OUT, which turns the phase of A back above about 300 kHz, so the deck reads the loop gain only up to its unity-gain frequency. Settling to 1 mV from a 50 mV step takes ln(50) = 3.9 time constants, 4.7 µs with the extracted 1.19 µs, against 5.81 to 6.23 µs in the sign-off run at tt. No limit is given for the settling time, so it is printed as a figure only.
+The row follower_tail_overshoot is missed at ss_cold, sf_cold and fs_hot and is listed in signoff/pending. The study points to about 150 fF more on D1, about 18 µm² of MOS gate, or a tail split into a leg on IREFF and a smaller leg on D1, which halves the loop's transconductance (1.6 to 9.7 % on the schematic with two legs of 2/1.5 µm × 2). Neither fits the present floorplan without a further row.
+
+**HOFF release.** hoff_follower holds N at 0.30 V with 1 pF on OUT, asserts HOFF and releases it. The discharged pass gates pull VG down through the transmission gate, and OUT departs from its final value by 8.21 to 10.99 mV and returns within 0.1 mV after 5.84 to 7.42 µs, the larger figures at fs_hot. The figures are printed through two stretch rows without a limit, because signoff runs only a bench that some row reads. The calibration must wait at least 20 µs after HOFF changes.
 
 Offset
 ~~~~~~
@@ -490,99 +475,88 @@ Offset
      - Sigma of OUT − N (mV)
      - Run
    * - 30 mismatch samples at tt, seeds 1 to 30
-     - 2.36
+     - 3.07
      - sign-off run, row follower_offset_budget
-   * - 100 mismatch samples at tt, seed 7001
-     - 2.24
-     - ``signoff sim signoff/rnet16.toml offset_follower --samples 100 --seed 7001 -j 3 --out build/signoff/draw7001``
+   * - 100 mismatch samples at tt, seed 7001, schematic
+     - 3.21
+     - ``signoff sim signoff/rnet16.toml offset_follower --corner tt --schematic --samples 100 --seed 7001``, with the tail 2/2 µm × 3
+   * - 100 mismatch samples at tt, seed 7101, schematic
+     - 2.48
+     - the same with ``--seed 7101``
    * - Pelgrom hand estimate
-     - 2.54
+     - 2.75
      - below
 
-**Hand estimate.** OUT − N is the threshold difference of the pair plus the threshold differences of the current sources and of the mirror, each referred to the input by its transconductance over that of a pair side. For one device, sigma_VT = A/sqrt(W·L) is taken with the drawn W and L of the whole stack and the kit's coefficients A. The transconductances come from ``signoff sim signoff/studies.toml gm_follower --schematic --corner tt --out build/signoff/gm2`` (benches/gm_follower.sp, one bias cell feeding one follower at N = 0.30 V). The pair value is the sum of the six fingers of one side. The source and mirror values are the change of drain current of a copy of one stack, held at the operating point by voltage sources, for a gate step of ±0.5 mV, because the gm of fingers in series do not add.
+OUT − N is the threshold difference of the pair plus those of the sources and of the sinks, each referred to the input by its transconductance over that of a pair side. With the gm of ``gm_follower`` at tt (pair side 732.8 nS, source stack 309.7 nS, sink stack 297.5 nS):
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 14 12 12 14 16
+   :widths: 18 16 14 14 14 24
 
    * - Device
      - Stack W/L (µm)
      - A (mV·µm)
      - sigma_VT (mV)
-     - gm (nS)
      - gm / gm pair
      - Input-referred (mV)
    * - input pair
-     - 60/0.9
+     - 42/0.9
      - 8.2
-     - 1.116
-     - 532.4
+     - 1.334
      - 1
-     - 1.116
+     - 1.334
    * - current source
-     - 0.84/20
+     - 0.84/15
      - 10.9
-     - 2.659
-     - 246.9
-     - 0.464
-     - 1.233
-   * - mirror
-     - 0.84/16
+     - 3.071
+     - 0.423
+     - 1.298
+   * - sink
+     - 4/4
      - 5.5
-     - 1.500
-     - 241.3
-     - 0.453
-     - 0.680
+     - 1.375
+     - 0.406
+     - 0.558
 
 .. math::
 
-   \sigma_{OUT-N} = \sqrt{2\,(1.116^2 + 1.233^2 + 0.680^2)}\ \text{mV} = 2.54\ \text{mV}
+   \sigma_{OUT-N} = \sqrt{2\,(1.334^2 + 1.298^2 + 0.558^2)}\ \text{mV} = 2.75\ \text{mV}
 
-The factor 2 counts the two devices of each matched pair. The 30 samples of the sign-off run gave 2.36 mV, 7 % below the hand estimate, and the 100 samples with seed 7001 gave 2.24 mV. The draw of the 30 samples changed when the IREFG diode was added to the bias cell, and the previous release's draw of the same follower gave 1.81 mV. For 30 samples the true sigma lies between 0.80 and 1.34 times the sample sigma with 95 % confidence, 1.89 to 3.16 mV here, which holds the hand estimate. The pair holds 39 % of the variance, the sources 47 % and the mirror 14 %. The budget of 3.3 mV is 30 % above the hand estimate, which covers the spread of a 30-sample estimate, while the stretch row of 2.5 mV is met by the two draws, by 0.14 mV on the 30 samples, but not by the hand estimate.
-
-The sizes were set by this estimate and by the fold current. In the previous release (pair of 30/0.9 µm a side, mirror of 0.42/8 µm, 20 nA in each source) the hand estimate was 2.95 mV, and after the IREFR diode had been added to the bias cell its 30 samples gave 3.55 mV, over the budget. 300 samples of that release gave 3.10 mV (``signoff sim signoff/rnet16.toml offset_follower --corner tt --samples 300 -j 3 --out build/signoff/off300``). Doubling the fold current raises the gm of the sources and of the mirror against that of the pair, so the pair was doubled to 60/0.9 µm a side and each mirror device made two rows of 0.84/8 µm.
+The pair holds 47 % of the variance, the sources 45 % and the sinks 8 %. With a pair of 5/0.9 µm fingers the 30 samples gave 2.84 mV but 100 samples with seed 7001 gave 3.58 mV, over the 3.3 mV budget, so the pair was widened to 7/0.9 µm (3.21 mV on that draw). The 30 samples of the sign-off run changed with the tail and the capacitor, because the draw follows the devices, and now give 3.07 mV.
 
 Layout
 ~~~~~~
 
-The follower is drawn at the node pitch of 29.7 µm and is 18.72 µm tall, so it covers 562.01 µm², the bounding box that the lvs check of the sign-off run reports as rnet16_follower.area_um2. In the same run it passes DRC, LVS and extraction. The node of *rnet16 architecture* stacks its parts across this pitch, and 900 µm² at 29.7 µm leaves a node 30.3 µm tall.
-
-The floorplan is stated as rows of parts, and one placer (punchgrid/floorplan.py) stacks them and gives every part its position. A row of devices is one diffusion with a dummy at each end, drawn by the primitive library from the kit's device generators.
+The follower is drawn at the node pitch of 29.7 µm and is 15.52 µm tall, 466.32 µm² in the sign-off run, and passes DRC, LVS and extraction there. The floorplan is stated as rows of parts (punchgrid/cells/follower.py), and one placer gives every part its position.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 36 17 17
+   :widths: 30 50 20
 
    * - Row, from the bottom
      - Parts, from the left
      - Height (µm)
-     - Width (µm)
    * - VSS rail
      - substrate tap strip
      - 0.32
-     - 29.70
    * - pair and column
-     - native pair, 12 fingers ABBA in its thick-oxide island, and beside it a column of the tail (3 fingers), the two rows of the mirror's OUT side and the two rows of its D1 side
-     - 12.66
-     - 17.81 and 11.02
-   * - first source row
-     - current source on F1, 4 fingers in series, and the F1 cascode
-     - 1.80
-     - 23.89 and 4.31
+     - native pair, 12 fingers ABBA in its thick-oxide island, and at its right edge a column of the two sinks with the two cascodes above them
+     - 9.66
+   * - tail row
+     - tail, first source, and the capacitor above the first source
+     - 2.92
    * - second source row
-     - the F2 cascode, and the current source on F2, drawn with its drain at the left
+     - the second source over the tail
      - 1.80
-     - 4.31 and 23.89
    * - VDD rail
      - n-well tap strip
      - 0.68
-     - 29.70
 
-The rows are 0.3 to 0.78 µm apart. One n-well covers both source rows, the cascodes and the VDD rail. The cell routes vertically on metal 2 and horizontally on metal 3 over the devices, so it needs no routing channel, and the primitives use local interconnect and metal 1 inside. The lines IREFF (2.0 µm) and VBP (9.3 µm) run on metal 3 across the whole cell at fixed heights, and the rails on metal 1 at its top and bottom edges, so that cells of the row abut. A router (punchgrid/floorplan.py) draws each metal-2 riser from a metal-1 pin to its net's track and refuses two nets closer than the metal-2 or metal-3 spacing. The network's buses are left with metal 4 and above. The cell carries no ring. Its tap strips are what its own DRC check needs, and the node's boundary ring will take their place.
+The sinks, the tail and the capacitor are drawn with their common source on a bar under the diffusion (device_row with source_below), which makes a 2/2 µm row 2.9 µm tall instead of 4.2 µm. One n-well holds every PMOS device and the VDD rail. The lines IREFF (2.0 µm) and VBP (9.3 µm) cross the cell on metal 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 44 14 12 12
+   :widths: 8 50 14 14 14
 
    * - Attempt
      - Layout
@@ -590,27 +564,32 @@ The rows are 0.3 to 0.78 µm apart. One n-well covers both source rows, the casc
      - Gate (µm²)
      - Gate density
    * - 1
-     - first release: every group in its own ring, the VBP diode and the reference mirror in the cell, one row per device
-     - 1342.8
-     - 190.1
-     - 14 %
+     - plan only, standard rows with the two sinks side by side in a bottom row
+     - about 552
+     - 134.2
+     - about 24 %
    * - 2
-     - bias in rnet16_bias, smaller pair, sources and mirror, rows stacked at a pitch of 24 µm with the cascodes beside the pair, tap strips instead of rings
-     - 468.27
-     - 107.8
-     - 23 %
+     - plan only, standard rows with the sinks in a column beside the pair
+     - about 490 to 505
+     - 134.2
+     - about 27 %
    * - 3
-     - the same devices, the tail and the mirror in a column beside the pair and a cascode at the end of each source row, at a pitch of 29.7 µm
-     - 416.45
-     - 107.8
-     - 26 %
+     - drawn, source-below rows, pair 5/0.9 µm
+     - 406.42
+     - 134.2
+     - 33 %
    * - 4
-     - pair of 60/0.9 µm a side, each mirror device two rows of 0.84/8 µm in the column, the F2 cascode at the left end of its row
-     - 562.01
-     - 182.0
-     - 32 %
+     - pair 7/0.9 µm for the offset budget
+     - 466.32
+     - 155.8
+     - 33 %
+   * - 5
+     - tail 2/7 µm and capacitor 2/2.5 µm × 2 for the tail loop
+     - 466.32
+     - 159.8
+     - 34 %
 
-The gate areas count the active fingers without dummies (108.0 µm² pair, 33.6 µm² sources, 1.5 µm² cascodes, 26.9 µm² mirror, 12.0 µm² tail in attempt 4). The row follower_area (300 µm²) is not met. Attempt 3 was the smallest, but on a new draw of samples it missed the fold and offset rows (section Offset), so the present cell is attempt 4, and the row stays in signoff/pending with both figures. The native pair row now takes 226 µm², 40 % of the cell. At the gate density of attempt 4, 300 µm² holds 96 µm² of gate, about half of what the offset and fold rows need with this circuit.
+The gate areas count the active fingers (pair 75.6 µm², sources 25.2, cascodes 3.0, sinks 32.0, tail 14.0, capacitor 10.0 in attempt 5). The height is set at the left edge by the rail, the pair row, the tail row, the second source and the VDD rail, every step at the rule minimum, and the pair row alone is 62 % of it. 300 µm² would leave 10.1 µm of height, less than the pair row and the rails, so follower_area stays in signoff/pending. In the node the resistor half sits on the follower's VDD rail, and its thick-oxide rows begin 0.225 µm above its bottom edge, nearer than hvi.5 allows to the follower's n-well, so the node must keep that space (not checked here, because each cell is checked alone).
 
 Resistor half rnet16_hres_half
 ------------------------------
@@ -618,9 +597,7 @@ Resistor half rnet16_hres_half
 Circuit
 ~~~~~~~
 
-The horizontal resistor between two nodes is two pass devices in series, one from each node. The right pass device of a node runs from N to MR, the left one from N to ML, and MR of one node abuts ML of its right neighbour, so the two halves of a resistor meet at the cell edge. Each pass device is eight fingers of nfet_03v3_nvt 0.42/0.9 µm in series, and its gate is at VG = N + VGS(Td). Td is the same stack of eight fingers, diode-connected, and it carries the output current of the bias amplifier. At V = 0 each pass device therefore sits at the inversion level of Td, and the resistor follows I = I_Td·tanh(V/2U_T) in weak inversion (*Design and Test of an Optically Configurable Resistive Network*, section 3.1.2). Only in moderate inversion does it stay within 10 % of its small-signal value over 50 mV, which is why Td carries 50 nA.
-
-The bias amplifier is a symmetric OTA. Its native pair has N at the + input and X at the − input, and its tail is a leg on the IREFR line. The drain of each pair device is a PMOS diode, P1 and P2. P1 is mirrored into VG, P2 into Q, and Q is the diode of an NMOS mirror whose output is X. Td lies between VG and X, and X is the − input, so the loop holds X at N and VG at N + VGS(Td). Each branch carries half of the 100 nA tail, so Td carries 50 nA. X is not N itself, because the branch current would otherwise flow into the node. The sizes were chosen from schematic sweeps at the five corners for the VDS margins at the ends of the input range. The tail limits at N = 0.20 V at ss_cold, the pair at 0.40 V at sf_cold, and the PMOS diodes at fs_hot, where their VSG comes near 4 U_T.
+The horizontal resistor between two nodes is two pass devices in series, one from each node. The right pass device of a node runs from N to MR, the left one from N to ML, and MR of one node abuts ML of its right neighbour. Each pass device is eight fingers of nfet_03v3_nvt 0.42/0.9 µm in series. Td, 40 such fingers in series, is diode-connected from VG to OUT and carries the follower's output branch, 10 nA. OUT follows N within the follower's offset, so the pass gates PG, which follow VG, sit at N + VGS(Td), and each pass device, five times shorter than Td, runs at five times Td's current at V = 0 (*Design and Test of an Optically Configurable Resistive Network*, section 3.1.2). The half has no amplifier and no bias of its own.
 
 .. list-table::
    :header-rows: 1
@@ -635,39 +612,29 @@ The bias amplifier is a symmetric OTA. Its native pair has N at the + input and 
      - nfet_03v3_nvt
      - 0.42/0.9
      - 8
-     - N to ML and N to MR, gate VG
+     - ML to N and N to MR, gate PG
    * - Td
      - nfet_03v3_nvt
      - 0.42/0.9
-     - 8
-     - VG to X, gate VG
-   * - input pair, each side
-     - nfet_03v3_nvt
-     - 0.55/0.9
-     - 1
-     - gates N and X, drains P1 and P2, source T
-   * - PMOS loads and mirrors, four
-     - pfet_01v8_lvt
-     - 2/1.75
-     - 1
-     - diodes P1 and P2, outputs VG and Q
-   * - NMOS mirror, two
-     - nfet_01v8_lvt
-     - 0.42/4
-     - 1
-     - diode Q, output X
-   * - tail
-     - nfet_01v8_lvt
-     - 1/2
-     - 1
-     - T, gate IREFR
-   * - HOFF switch
+     - 40
+     - VG to OUT, gate VG
+   * - switch, n side
      - nfet_01v8_lvt
      - 0.42/0.5
      - 1
-     - VG to VSS, gate HOFF
+     - VG to PG, gate HOFF_N
+   * - switch, p side
+     - pfet_01v8_lvt
+     - 0.42/1
+     - 1
+     - VG to PG, gate HOFF
+   * - pull-down
+     - nfet_01v8_lvt
+     - 0.42/0.5
+     - 1
+     - PG to VSS, gate HOFF
 
-HOFF turns the resistor off for the calibration. The switch in the half pulls VG to VSS, and a switch of the same size in rnet16_bias pulls the IREFR line to VSS, so the tails of all halves stop. The reference source then flows into that switch.
+HOFF turns the resistor off for the calibration. The transmission gate opens and the pull-down grounds PG, while VG, which carries the follower's output current, is never pulled down.
 
 Cell pins
 ~~~~~~~~~
@@ -681,7 +648,7 @@ Cell pins
      - Function
    * - VDD
      - supply
-     - 1.2 V, metal-1 rail over the n-well tap at the bottom edge, under the loads
+     - 1.2 V, for the n-well of the p switch
    * - VSS
      - supply
      - ground and the substrate, metal-1 rail at the top edge
@@ -690,196 +657,127 @@ Cell pins
      - node voltage, 0.20 to 0.40 V, on metal 3
    * - ML, MR
      - inout
-     - ends of the left and right pass devices, on metal 3 at 7.2 µm at the left and right cell edges
-   * - IREFR
+     - ends of the left and right pass devices, on metal 3 at the left and right cell edges
+   * - VG, OUT
      - input
-     - tail gate line from rnet16_bias, metal 3 at 0.9 µm across the cell
-   * - HOFF
+     - drain and source of Td, from the follower
+   * - HOFF, HOFF_N
      - input
-     - resistor off, active high, metal 3 at 1.6 µm across the cell
+     - resistor off, active high, and its complement from rnet16_bias, metal 3 at 2.4 and 3.1 µm across the cell
 
-X carries a label on metal in the layout, so that the benches probe it in the extracted netlist as in the schematic.
+PG carries a label on metal, so that the benches probe it in the extracted netlist.
 
 Figures
 ~~~~~~~
 
-The hres bench holds two halves on one rnet16_bias, with their nodes at 0.30 V ± V/2 and a 0 V source between MR of the left half and ML of the right half. It sweeps V from −50 to +50 mV in 1 mV steps, once normally and once with HOFF at the supply, and punchgrid/hres.py turns the two sweeps into the figures. R0 is the slope over the two points next to 0 V. r_dev_pct is the largest deviation of V/I from R0, and r_inc_dev_pct that of the slope between neighbouring points. The off share is the current with HOFF asserted over the normal current at ±50 mV, the larger of both signs. The headroom bench headroom_hres holds one half on the bias cell with N swept from 0.20 to 0.40 V, gives the half its own supply source, and judges X − N and the VDS margins of the amplifier and the bias cell with the headroom script. The two pass devices and Td are left out of the margins (``--triode n:ml --triode n:mr --triode vg:x``). The pass devices run in triode by design. Td is a diode-connected native stack whose threshold is near zero, so at ff_hot its VDS = VGS lies below its overdrive plus 50 mV by construction, and the hres rows judge it instead.
+The hres bench holds two follower and resistor-half pairs on one rnet16_bias, their nodes at 0.30 V ± V/2 and a 0 V source between MR of the left half and ML of the right half. It sweeps V from −50 to +50 mV, once normally and once with HOFF at the supply, and punchgrid/hres.py gives R0 (the slope over the two points next to 0 V), the largest deviation of V/I from R0, that of the slope between neighbouring points, and the off share at ±50 mV. The figures below are from the sign-off run with 1 mV steps. The deck now steps by 2 mV, because every point of its sweeps takes gmin stepping and the mismatch row runs it 30 times, and at tt and sf_cold 2 mV steps gave the same R0 and V/I deviations within 0.01 % (``signoff sim signoff/rnet16.toml hres --corner tt,sf_cold``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 9 10 11 9 10 11 30
+   :widths: 16 14 20 20 14
 
    * - Corner
      - R0 (MΩ)
      - V/I deviation (%)
      - dV/dI deviation (%)
      - Off share (%)
-     - X − N worst (mV)
-     - Supply of one half (nA)
-     - Margin (mV) and limiting device
    * - tt
-     - 2.18
-     - 4.01
-     - 13.27
+     - 2.11
+     - 4.03
+     - 13.34
      - 0.00
-     - 2.93
-     - 193.09 to 200.80
-     - 99.45, NMOS mirror output at N = 0.20 V
    * - ss_cold
-     - 2.16
-     - 6.48
-     - 22.11
+     - 1.90
+     - 5.81
+     - 19.66
      - 0.00
-     - 3.22
-     - 167.85 to 178.85
-     - 25.16, tail at N = 0.20 V
    * - ff_hot
-     - 1.91
-     - 2.20
-     - 7.25
+     - 1.98
+     - 2.40
+     - 7.87
      - 0.02
-     - 2.75
-     - 212.09 to 218.81
-     - 73.90, PMOS diode P1
    * - sf_cold
-     - 1.87
-     - 6.56
-     - 22.28
+     - 1.77
+     - 6.52
+     - 22.17
      - 0.00
-     - 3.74
-     - 182.66 to 191.19
-     - 24.47, input device on N at N = 0.40 V
    * - fs_hot
-     - 2.35
-     - 2.71
-     - 8.93
+     - 2.39
+     - 2.87
+     - 9.45
      - 0.00
-     - 2.71
-     - 204.46 to 211.53
-     - 13.91, PMOS diode P1
 
-hres_linearity is met at every corner, with 6.56 % at sf_cold the worst. The stretch row on the incremental deviation is missed at ss_cold and sf_cold, as the plan's second review found for this bias current.
+hres_linearity is met at every corner, and the stretch row on the incremental deviation is missed at tt, ss_cold and sf_cold. Over 30 mismatch samples at tt the V/I deviation averages 7.73 % and reaches 15.66 % (sample 29), six samples over 10 %, because two mismatched halves make the curve lopsided. That is the stretch row hres_linearity_mismatch, and the binding row is judged without mismatch. The review draw with seed 9202 (``signoff sim signoff/rnet16.toml hres --corner tt --schematic --samples 30 --seed 9202``) gave R0 from 1.80 to 2.47 MΩ, none outside 1 to 4 MΩ, and V/I deviations from 3.35 to 11.42 %, one sample (92020006) over 10 %, against 1.57 to 5.66 MΩ and 3 to 41 % for the previous cells. The draw with seed 9201 of the previous bias amplifier's X − N has no counterpart, because X is now OUT, whose offset is the follower's (section Offset).
 
-The plan's 190 to 250 nA per half, from the second review's runs of the symmetric OTA, hold at tt, ff_hot, sf_cold and fs_hot. At ss_cold the half draws 167.85 to 178.85 nA, below the plan's 190 nA, because its PMOS mirror outputs sit at a smaller VSD than their diodes there.
+R0 also comes from two operating points at V = −1 and +1 mV (``signoff sim signoff/studies.toml hres_r0 --schematic``), which gave the bench's R0 to four digits at every corner on the schematic.
 
-R0 was also taken as the difference of two operating points at V = −1 and +1 mV on the same extracted netlist (``signoff sim signoff/studies.toml hres_r0 -j 5``, benches/hres_r0.sp). It gave 2.183, 2.164, 1.911, 1.874 and 2.354 MΩ at tt, ss_cold, ff_hot, sf_cold and fs_hot, equal to the bench's R0 to the printed digits.
+R against IREFF
+~~~~~~~~~~~~~~~
 
-For a hand value of r_dev_pct, the EKV model writes the current of each pass device as I_S·[F(q + v_D) − F(q + v_S)] with F(v) = ln²(1 + e^(v/2)), the voltages in units of U_T and q the same for the pass device and for Td. Td then gives I_Td = I_S·F(q), and the two halves in series give R0 = 2U_T/(I_S·F′(q)), so R0·I_Td/(2U_T) = F(q)/F′(q). A schematic operating point at tt (I_Td = 50.14 nA, R0 = 2.183 MΩ, U_T = 25.86 mV) gives F/F′ = 2.12, so q = 3.11 (an inversion coefficient of 3.05). Solving the two devices for the voltage of their midpoint at V = +50 mV gives a V/I deviation of 4.49 %, against 4.01 % from the bench at +50 mV. The weak-inversion formula would give 29.3 %.
-
-Bias current range
-~~~~~~~~~~~~~~~~~~
-
-The calibration lowers IREFR. ``signoff sim signoff/rnet16.toml hres headroom_hres --at irefr=...`` was run at 3, 6.25, 12.5, 25, 50, 62.5 and 75 nA on the extracted netlists at the five corners.
+R0 follows IREFF, because IREFF sets the sink that Td carries. ``signoff sim signoff/rnet16.toml hres --corner tt --schematic --samples 0 --at ireff=40n,80n,160n`` gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 20 20 30
+   :widths: 20 40 40
 
-   * - IREFR (nA)
-     - R0 at tt (MΩ)
-     - V/I deviation, worst (%)
-     - X − N, worst (mV)
-     - Margin, worst (mV)
-   * - 3
-     - 26.37
-     - 23.97 at ss_cold
-     - 8.96 at fs_hot
-     - −111.7 at fs_hot
-   * - 6.25
-     - 16.02
-     - 20.39 at ss_cold
-     - 5.59 at fs_hot
-     - −100.1 at fs_hot
-   * - 12.5
-     - 9.67
-     - 17.17 at ss_cold
-     - 3.97 at fs_hot
-     - −82.18 at fs_hot
-   * - 25
-     - 5.80
-     - 13.78 at ss_cold
-     - 3.69 at sf_cold
-     - −56.51 at fs_hot
-   * - 50
-     - 3.51
-     - 10.08 at ss_cold
-     - 3.79 at sf_cold
-     - −24.00 at fs_hot
-   * - 62.5
-     - 3.00
-     - 8.88 at ss_cold
-     - 3.79 at sf_cold
-     - −12.35 at fs_hot
-   * - 75
-     - 2.65
-     - 7.92 at ss_cold
-     - 3.78 at sf_cold
-     - −2.43 at fs_hot
-   * - 100
-     - 2.18
-     - 6.56 at sf_cold
-     - 3.74 at sf_cold
-     - 13.91 at fs_hot
+   * - IREFF (nA)
+     - R0 (MΩ)
+     - V/I deviation (%)
+   * - 40
+     - 3.52
+     - 6.47
+   * - 80
+     - 2.12
+     - 4.05
+   * - 160
+     - 1.34
+     - 2.23
 
-The cell is specified from 12.5 to 100 nA of IREFR. Over that range X follows N within 3.97 mV at every corner, R0 rises as IREFR falls, and HOFF leaves at most 0.04 % of the current. The linearity rows hold at 100 nA only, and below about 80 nA the PMOS diodes P1 and P2 fall below 4 U_T at fs_hot and ff_hot, where the margin row is missed. Below 12.5 nA X departs from N by more than 5 mV at fs_hot. The current that the calibration of *rnet16 architecture* needs is not yet fixed and is listed as open.
+These runs hold the follower with a 5/0.9 µm pair and a tail of 2/2 µm × 3, which do not set Td's current. The follower rows were not run at 40 and 160 nA, so the range in which all of them hold is not stated yet, and the third-review study found the sources 13 mV out of saturation at 160 nA. The calibration sets R through IREFF within that range once it is measured.
 
 Layout
 ~~~~~~
 
-The half is drawn at the node pitch of 29.7 µm and is 8.85 µm tall, 266.56 µm² as the sign-off run reports it. In the same run it passes DRC, LVS and extraction.
+The half is drawn at the node pitch of 29.7 µm and is 4.735 µm tall, 140.63 µm² in the sign-off run, and passes DRC, LVS and extraction there. The matched row is folded into four rows, each holding two fingers of the left pass device, ten of Td and two of the right pass device in that order, each device on its own diffusion, with a dummy only at each row's ends. Rows 2 and 4 are drawn flipped, so two facing rows share one gate bar (PG between rows 1 and 2 and between rows 3 and 4, VG between rows 2 and 3), and each stack turns into the next row on a metal-1 bridge across that bar. ML, MR and Td's drain are in row 1, N and OUT in row 4. The switches stand in a column right of the rows, the p switch with a small VDD tap in one n-well beside row 1, 0.795 µm from the thick-oxide region.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 50 12 12
-
-   * - Row, from the bottom
-     - Parts, from the left
-     - Height (µm)
-     - Width (µm)
-   * - VDD rail
-     - n-well tap strip under the loads
-     - 0.68
-     - 13.82
-   * - loads
-     - the two PMOS mirrors P1 to VG and P2 to Q in one n-well, the NMOS mirror and the HOFF switch
-     - 2.96
-     - 29.45
-   * - inner resistor row
-     - the N ends of the three stacks (four fingers each), and the tail
-     - 1.87
-     - 29.31
-   * - outer resistor row
-     - the ML, VG and MR ends of the three stacks (four fingers each), and the native pair
-     - 1.42
-     - 29.42
-   * - VSS rail
-     - substrate tap strip
-     - 0.32
-     - 29.70
-
-Each resistor row is one matched row of the primitive matched_pair in its three-device form with Td in the centre and a dummy at each end. The three devices share no source or drain net, so each has its own diffusion, with the cuts between them spaced by the thick-oxide diffusion rule. Each stack of eight fingers turns between the two rows on a metal-2 riser. The native devices lie in one thick-oxide region. VG reaches the gate bars of both rows at their ends on metal 1, and the cell routes as the follower does, vertically on metal 2 and horizontally on metal 3.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 54 14 12 12
+   :widths: 8 54 14 12
 
    * - Attempt
      - Layout
      - Area (µm²)
-     - Gate (µm²)
      - Gate density
    * - 1
-     - pair 0.42/0.9 µm, tail 0.42/4 µm, loads 2/1.5 µm, three bands of devices
-     - 245.29
-     - 27.1
-     - 11 %
+     - four upright rows, 0.2 µm apart, full-width ground strip
+     - 193.03
+     - 11.4 %
    * - 2
-     - pair 0.55/0.9 µm, tail 1/2 µm, loads 2/1.75 µm, the HOFF switch moved to the load row
-     - 266.56
-     - 29.6
-     - 11 %
+     - ground strip shortened by its implant overhang, 0.14 µm under the rows
+     - 189.63
+     - 11.6 %
+   * - 3
+     - row 2 lowered past the p switch
+     - 186.96
+     - 11.8 %
+   * - 4
+     - rows 0.19 µm apart
+     - 186.07
+     - 11.8 %
+   * - 5
+     - rows 0.14 µm apart (0.10 µm fails met1.2)
+     - 181.62
+     - 12.1 %
+   * - 6
+     - gate pads at one end of each bar, rows 0.02 µm apart (0 fails li.3)
+     - 170.92
+     - 12.9 %
+   * - 7
+     - alternate rows flipped, sharing their facing gate bars
+     - 140.63
+     - 15.6 %
 
-The first attempt missed the amplifier's margin row at ss_cold (−45.56 mV, the tail at N = 0.20 V) and at ff_hot, so its devices were resized. The row hres_half_area (120 µm²) is not met, and it stays in signoff/pending with 266.56 µm². Three bands are needed. The stacks of Td and the pass devices need two rows of 18.19 µm, because 24 fingers of 0.9 µm and their cuts would be 32.5 µm long in one row, and the four PMOS loads do not fit beside them in the 11 µm that remains. Three bands with their rails take 8.85 µm at this pitch, and the fingers of 0.42 µm width carry little gate in their rows.
+The gate area is 22.01 µm². hres_half_area (120 µm²) is missed and stays in signoff/pending. 56 fingers need four rows at this pitch, each 0.97 µm tall by the gate-contact rules. A three-row plan with unequal rows was estimated at about 128 µm² and not drawn.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -892,13 +790,13 @@ Planted faults
      - Patch, applied to a copy
      - Fails
    * - centre_device_open
-     - tests/faults/centre_device_open.patch erases the diffusion contacts of Td's drain strip in the outer resistor row
-     - lvs of rnet16_hres_half, and hres_r0, which falls to 0.16 to 0.35 MΩ because VG rises to the supply
+     - tests/faults/centre_device_open.patch erases the diffusion contacts of Td's drain strip in row 1
+     - lvs of rnet16_hres_half, and hres_r0
    * - hres_missized
-     - tests/faults/hres_missized.patch draws the four fingers of the left pass device in each resistor row 0.5 µm wide in the layout only
+     - tests/faults/hres_missized.patch draws the eight fingers of the left pass device 0.5 µm wide in the layout only
      - lvs of rnet16_hres_half
 
-With Td open the pass devices run in strong inversion and the resistor is nearly linear, so the linearity row does not catch this fault. The row hres_r0 (1 to 4 MΩ) does.
+All three entries were caught in the sign-off run (faults 5 of 5 with the two ROM entries).
 
 ROM rnet16_rom
 --------------
@@ -1111,4 +1009,4 @@ Three schematic attempts, run outside the repository with the same benches, miss
 Open items
 ----------
 
-The area row follower_area is missed at 562.01 µm² against 300 µm² (section Layout of the follower), and hres_half_area at 266.56 µm² against 120 µm² (section Layout of the resistor half). The node area row stays open until rnet16_node is drawn. The follower, the resistor half and the ROM already take 893.32 µm² of the node's 900 µm², so the node row is out of reach unless a part shrinks, because the input stage still has to fit. The row rom_read waits for rnet16 and its rom bench. The input stage exists as a schematic study only, and its rows, layout and benches wait for a circuit whose fold sources meet both the leakage rule and the margin at the largest code (section Input stage rnet16_input_stage (design study)). The stretch row hres_linearity_incremental is missed at 22.28 %. The follower's 30 fixed samples lie low against the hand estimate, and the stretch row follower_offset holds on them and on 100 samples but not by the hand estimate. The resistor half is specified down to 12.5 nA of IREFR, and the current that the calibration needs is not fixed yet. The open rows are listed in signoff/pending.
+The area rows follower_area (466.32 µm² against 300 µm²) and hres_half_area (140.63 µm² against 120 µm²) are missed, and so is the follower's tail-loop row follower_tail_overshoot (27.40 % against 20 % at ss_cold, section Tail loop). The node area row stays open until rnet16_node is drawn, and the follower, the resistor half and the ROM take 671.70 µm² of its 900 µm² before the input stage. The row rom_read waits for rnet16 and its rom bench. The input stage exists as a schematic study only (section Input stage rnet16_input_stage (design study)). The stretch rows hres_linearity_incremental (22.17 %), hres_linearity_mismatch (15.66 %) and follower_offset (3.07 mV) are missed. The range of IREFF in which every follower row holds is not measured yet. The open rows are listed in signoff/pending.
