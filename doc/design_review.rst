@@ -158,7 +158,7 @@ These cases were found by reading the plan, and nothing was simulated for them. 
 Findings while building the input stage
 ---------------------------------------
 
-This finding came from schematic runs of the input stage study (doc/rnet16.rst, section Input stage rnet16_input_stage (design study)). The plan does not resolve it, so it stays open under the key given.
+The first finding came from schematic runs of the input stage study (doc/rnet16.rst, section Input stage rnet16_input_stage (design study)), the second from runs outside the project of that study stage driving N of the extracted follower and resistor half. The plan resolves neither, so both stay open under the keys given.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,7 @@ This finding came from schematic runs of the input stage study (doc/rnet16.rst, 
      - The fold sources' leakage rule (under a tenth of their current at code 0, fs_hot) fixes their overdrive at code 15, because leakage and drive both scale with W/L. For pfet_01v8_lvt this is about 0.44 V at fs_hot, which needs about 0.49 V across the sources, while the native pair leaves at most 0.49 V at 1.14 V. The study stage misses the margin row at code 15 at every corner by 173 to 258 mV. Raising IREFR and IREFG together does not help, since the bound does not depend on the current.
      - A plan change: a smaller code range per stage, sources that leak less at the same drive, or a headroom rule for moderate inversion that the project adopts.
      - punchgrid:cell:rnet16_input_stage
+   * - 2
+     - A node driven by the study input stage at the smallest codes oscillates: the follower and resistor half present a negative conductance at N, which benches holding N by a source hide.
+     - N needs more capacitance or damping.
+     - punchgrid:cell:rnet16_node

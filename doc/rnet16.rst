@@ -169,7 +169,7 @@ Every row must hold on the extracted netlist at every corner, and the row follow
    * - hoff_disturbance, hoff_settle (stretch, no limit)
      - hoff_follower.hoff_disturbance_mv, hoff_settle_us
      - none
-     - largest departure of OUT after HOFF is released, and the time until OUT is back within 0.1 mV
+     - largest departure of OUT after HOFF is released, and the time until OUT is back within 0.1 mV, with N held at 0.30 V by a source
      - 8.21 to 10.99 mV, 5.84 to 7.42 µs
    * - hres_linearity_mismatch (stretch)
      - hres.r_dev_pct
@@ -420,6 +420,8 @@ Every figure below is from the sign-off run on the extracted netlists, with one 
 
 **Step response.** step_follower applies 50 mV steps on N from 0.20, 0.30 and 0.35 V with 1 pF on OUT. OUT overshoots by at most 0.04 % (ss_cold). The study poles_follower runs on the new circuit and gave an output-loop phase margin of 79 to 82 degrees on the schematic of the follower with the 5/0.9 µm pair. The pole study of the previous release, with its NMOS mirror, is not repeated here.
 
+These benches hold N with a voltage source. The follower and the resistor half present a negative conductance at N near the follower's unity-gain frequency, and a node whose N is driven by the study input stage at the smallest codes, with nothing added on N, oscillates, so the node must give N enough capacitance or damping.
+
 Tail loop
 ~~~~~~~~~
 
@@ -462,7 +464,7 @@ On the extracted netlist the overshoot is larger, because the fold node F1 and T
 
 The row follower_tail_overshoot is missed at ss_cold, sf_cold and fs_hot and is listed in signoff/pending. The study points to about 150 fF more on D1, about 18 µm² of MOS gate, or a tail split into a leg on IREFF and a smaller leg on D1, which halves the loop's transconductance (1.6 to 9.7 % on the schematic with two legs of 2/1.5 µm × 2). Neither fits the present floorplan without a further row.
 
-**HOFF release.** hoff_follower holds N at 0.30 V with 1 pF on OUT, asserts HOFF and releases it. The discharged pass gates pull VG down through the transmission gate, and OUT departs from its final value by 8.21 to 10.99 mV and returns within 0.1 mV after 5.84 to 7.42 µs, the larger figures at fs_hot. The figures are printed through two stretch rows without a limit, because signoff runs only a bench that some row reads. The calibration must wait at least 20 µs after HOFF changes.
+**HOFF release.** hoff_follower holds N at 0.30 V with 1 pF on OUT, asserts HOFF and releases it. The discharged pass gates pull VG down through the transmission gate, and OUT departs from its final value by 8.21 to 10.99 mV and returns within 0.1 mV after 5.84 to 7.42 µs, the larger figures at fs_hot. The figures are printed through two stretch rows without a limit, because signoff runs only a bench that some row reads. These figures hold with N held by a source. In the network only the input stage's G returns N after a HOFF edge, and at the smallest codes the outputs are still millivolts off 20 µs after HOFF changes, so the calibration's wait is not known yet.
 
 Offset
 ~~~~~~
